@@ -1,0 +1,15 @@
+necstep transfer, first and last transitions
+.include benches/harness.inc
+.include benches/search.inc
+
+* two interleaved bisections of 8 steps over 55 mV windows, 0.21 mV resolution
+.model level_search d_cosim simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/tester/search_cosim.vvp", "+searches=2", "+steps=8", "+warmup=2",
++ "+low0=-80", "+high0=-25", "+threshold0=1", "+trim0=16", "+name0_first_mv",
++ "+low1=25", "+high1=80", "+threshold1=15", "+trim1=16", "+name1_last_mv"]
+
+.option method=trap reltol=1e-4 klu
+.save v(code) v(level)
+.tran 50p 196n
+.meas tran level_end find v(level) at=195n
+.end
