@@ -12,7 +12,6 @@ abridge_out [d_code3 d_code2 d_code1 d_code0 d_trim4 d_trim3 d_trim2 d_trim1 d_t
 
 * one threshold per bridge, so that an edge never passes through unknown
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=30p fall_delay=30p
-.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=40p t_fall=40p
 
 * output code as one voltage, for measurement only

@@ -2,6 +2,7 @@ necstep over-range, steps to +-0.5 V and back
 .param trim_code=16
 .include benches/harness.inc
 .include benches/cosim.inc
+.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p
 .include benches/stored_trim.inc
 
 * two warm-ups, the code 8 centre as reference, then each over-range side twice and back

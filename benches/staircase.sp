@@ -2,6 +2,7 @@ necstep staircase, 16 levels at code centres
 .param trim_code=16
 .include benches/harness.inc
 .include benches/cosim.inc
+.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p
 .include benches/stored_trim.inc
 
 * levels (k - 7.5) x 7.5 mV, two warm-up conversions at the first

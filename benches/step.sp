@@ -2,6 +2,7 @@ necstep full-scale steps out of over-range
 .param trim_code=16
 .include benches/harness.inc
 .include benches/cosim.inc
+.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p
 .include benches/stored_trim.inc
 
 * two warm-ups, references at the centres of codes 1 and 14, then over-range to the far centre

@@ -3,6 +3,7 @@ necstep time amplifier, skews made by the delay pair
 .param k_ps_mv=0.75 skew_step=5
 .include benches/harness.inc
 .include benches/cosim.inc
+.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p
 .include benches/stored_trim.inc
 
 * skews of +-5 to +-25 ps at the amplifier input, in pairs, after two warm-ups at zero

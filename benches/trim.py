@@ -3,7 +3,8 @@
 
 The search runs in the logic through d_cosim. The offsets are the 7/8 transitions, found by the
 tester bisection of benches/tester/level_search.sv, at the landed code and its upper neighbour
-under the search's conditions, and at the landed code, its neighbour and code 16 at the corner.
+under the search's conditions, and at the landed code and code 16 at the corner. The step printed
+for the corner is the mean step between those two codes (the neighbour's when the landed code is 16).
 Both runs take the same header, so the same seed draws the same sample (checked while designing:
 two runs with one seed gave the same offset, and two seeds gave different ones).
 """
@@ -14,10 +15,15 @@ import sys
 
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
-STEPS = 7
+HOME_STEPS = 7
+CORNER_STEPS = 6
 AFTER_WINDOW_MV = 16.0
 BEFORE_WINDOW_MV = 40.0
 MIDDLE = 16
+
+
+# a co-simulation that cannot load only warns in ngspice, so its messages count as errors
+COSIM_FAILURE = r"(?im)^\s*error|unable to open input file|mismatched xspice/co-simulator"
 
 
 class BenchError(Exception):
@@ -40,20 +46,21 @@ def deck(title, header, netlist, root, body):
 def search_body(root):
     return "\n".join([
         ".include benches/cosim.inc",
+        '.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p',
         ".include benches/search_run.inc",
         ".save v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_done)",
-        ".tran 50p 186n",
-        *(f".meas tran trim_bit{k} find v(t{k}) at=185n" for k in range(5)),
-        ".meas tran done find v(trim_done) at=185n",
+        ".tran 50p 176n",
+        *(f".meas tran trim_bit{k} find v(t{k}) at=175n" for k in range(5)),
+        ".meas tran done find v(trim_done) at=175n",
     ])
 
 
-def offset_body(searches):
-    args = [f'"+searches={len(searches)}"', f'"+steps={STEPS}"', '"+warmup=2"']
+def offset_body(searches, steps):
+    args = [f'"+searches={len(searches)}"', f'"+steps={steps}"', '"+warmup=1"']
     for index, (name, code, window) in enumerate(searches):
         args += [f'"+low{index}={-window}"', f'"+high{index}={window}"', f'"+threshold{index}=8"',
                  f'"+trim{index}={code}"', f'"+name{index}_{name}"']
-    conversions = 2 + STEPS * max(2, len(searches))
+    conversions = 1 + steps * max(2, len(searches))
     stop = 10 * (conversions + 2)
     return "\n".join([
         ".include benches/search.inc",
@@ -72,7 +79,7 @@ def run(folder, name, text):
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
+    if result.returncode != 0 or re.search(COSIM_FAILURE, result.stdout + result.stderr):
         raise BenchError(f"{name} failed, see {name}.log")
     return read_values(result.stdout)
 
@@ -125,7 +132,6 @@ def main():
     with open(os.environ["SIGNOFF_HEADER"]) as handle:
         header = handle.read()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     search_header = at_search_conditions(header)
 
     code = landed_code(run(folder, "search", deck("trim search", search_header, netlist, root,
@@ -134,18 +140,22 @@ def main():
 
     home = run(folder, "offset_search_conditions", deck(
         "offsets at the search's conditions", search_header, netlist, root,
-        offset_body([("landed_mv", code, AFTER_WINDOW_MV), ("neighbour_mv", other, AFTER_WINDOW_MV)])))
+        offset_body([("landed_mv", code, AFTER_WINDOW_MV), ("neighbour_mv", other, AFTER_WINDOW_MV)], HOME_STEPS)))
     step_home, error = step_and_error(need(home, "landed_mv"), need(home, "neighbour_mv"), code, other)
 
+    # at the corner the step is taken between the landed code and code 16, or its neighbour at 16
+    reference = MIDDLE if code != MIDDLE else other
     corner = run(folder, "offset_corner", deck(
         "offsets at the corner", header, netlist, root,
-        offset_body([("landed_mv", code, AFTER_WINDOW_MV), ("neighbour_mv", other, AFTER_WINDOW_MV),
-                     ("untrimmed_mv", MIDDLE, BEFORE_WINDOW_MV)])))
-    step_corner, _ = step_and_error(need(corner, "landed_mv"), need(corner, "neighbour_mv"), code, other)
+        offset_body([("landed_mv", code, AFTER_WINDOW_MV), ("reference_mv", reference, BEFORE_WINDOW_MV)],
+                    CORNER_STEPS)))
+    landed = need(corner, "landed_mv")
+    step_corner, _ = step_and_error(landed, need(corner, "reference_mv"), code, reference)
+    before = need(corner, "reference_mv") if reference == MIDDLE else landed
 
     print(f"trim_code = {code}")
-    print(f"offset_mv = {need(corner, 'landed_mv'):.4f}")
-    print(f"offset_before_mv = {need(corner, 'untrimmed_mv'):.4f}")
+    print(f"offset_mv = {landed:.4f}")
+    print(f"offset_before_mv = {before:.4f}")
     print(f"search_error_codes = {error}")
     print(f"step_mv = {step_corner:.4f}")
     print(f"step_search_conditions_mv = {step_home:.4f}")

@@ -71,6 +71,19 @@ def test_read_values_and_need():
 
 
 def test_offset_body_lists_every_search():
-    body = trim.offset_body([("a_mv", 17, 16.0), ("b_mv", 18, 16.0), ("c_mv", 16, 40.0)])
+    body = trim.offset_body([("a_mv", 17, 16.0), ("b_mv", 18, 16.0), ("c_mv", 16, 40.0)], 7)
     assert '"+searches=3"' in body and '"+trim2=16"' in body and '"+low2=-40.0"' in body
-    assert ".tran 50p 250n" in body
+    assert ".tran 50p 240n" in body
+
+
+@pytest.mark.parametrize("line", [
+    "$root/build/logic/necstep.vvp: Unable to open input file.",
+    "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 26/0.",
+    "Error: unknown subckt: x1 a b nokit_inv",
+])
+def test_cosim_and_spice_failures_are_caught(line):
+    assert trim.re.search(trim.COSIM_FAILURE, "Circuit: trim search\n" + line + "\n")
+
+
+def test_clean_log_passes():
+    assert not trim.re.search(trim.COSIM_FAILURE, "Circuit: trim search\ntrim_bit0 = 1.2\n")

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it. They worked concrete
+cases through it and reported only faults that they could show. R1 to R11 are the findings of
+the first review, and S1 to S4 the cases of a second reading of the plan. Each row gives the
+failing case, its severity, the fix or the reason for none, the bench or run that covers it and
+its result on the schematic today. Results name the ``signoff sim`` run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 12 17
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result today
+   * - R1
+     - The gain 2 tau / T_off is no delay ratio when tau = C_L / g_m comes from an
+       arbitrary bias, so A spreads from 5.7 to 11 over the corners.
+     - high
+     - Latches on a constant-gm current on rppd, T_off starved by I_M = V_M / R on the same
+       rppd.
+     - ``ta`` at every corner
+     - RESULT_R1
+   * - R2
+     - A self-biased rppd reference does not hold I R over temperature, so the LSB runs from
+       5.8 to 9.5 mV.
+     - high
+     - The chain is made ratiometric so that the LSB follows V_M only.
+     - ``transfer`` at every corner
+     - RESULT_R2
+   * - R3
+     - With a small-signal gain of 8 the artanh bend moves the outer transitions inwards and
+       any offset over 0.87 mV breaks the exact codes at tt.
+     - high
+     - Size for a chord gain of 8 between the full-scale skews, T_off at least 2.5 t_inv.
+     - ``staircase`` at tt, ``ta``
+     - RESULT_R3
+   * - R4
+     - A starved stage with a flip-flop load cannot reach 24 ps, so a fixed K makes the LSB
+       10.9 mV.
+     - high
+     - Measure t_inv first and set K = t_inv / 60 mV from it.
+     - first ``tdc`` stage run, ``transfer``
+     - RESULT_R4
+   * - R5
+     - The stop tree's insertion delay sat in the stop path only, a 15.6 mV offset.
+     - high
+     - The chain's first stage is fed through a replica of one tree branch with the same
+       dummy load.
+     - ``staircase``, ``trim``
+     - RESULT_R5
+   * - R6
+     - Matched area on the starved node made a 14 ns pole, so the staircase lagged.
+     - high
+     - Input pair drains starve the modulated stage directly, matched area in the tail sources.
+     - ``staircase``, ``step``
+     - RESULT_R6
+   * - R7
+     - A trim step of 0.6 ps at a starved node needs 25 to 50 aF, below any device.
+     - high
+     - The trim load hangs on line P's output buffer, line N carries the copy at code 16.
+     - ``trim`` (``step_mv``)
+     - RESULT_R7
+   * - R8
+     - A search repeated at every corner hides the drift of a part trimmed once at 27 C.
+     - medium
+     - The trim bench searches at 27 C and 1.2 V and measures the offset at the corner on the
+       same sample.
+     - ``trim``
+     - RESULT_R8
+   * - R9
+     - Inputs beyond full scale fold back or repeat a stale code.
+     - medium
+     - Floor current in each line, over-range flags force 0 or 15, a timeout edge clocks the
+       flip-flops in every conversion.
+     - ``overrange``, ``step``
+     - RESULT_R9
+   * - R10
+     - Sign-off CPU time does not close at 10 CPU seconds a conversion.
+     - high
+     - Cost measured first, logic in ``d_cosim``, short benches, faults on short benches.
+     - CI time per bench
+     - RESULT_R10
+   * - R11
+     - 25 uA lines give 3 mV rms of noise, two trim steps.
+     - medium
+     - Lines at about 40 uA, noise printed beside the trim step.
+     - ``noise``
+     - RESULT_R11
+   * - S1
+     - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
+       a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.
+     - high
+     - Starve the lines and the TDC from a voltage that does not follow the supply, keep V_M / R
+       for T_off, and budget the whole LSB error within ±7 %.
+     - ``staircase``, ``transfer`` at every corner
+     - RESULT_S1
+   * - S2
+     - The latches' voltage offset shifts their timing by Vos tau g_m / I, about 3.4 ps at the
+       amplifier input, so the offset sigma nears 10 mV against a ±23 mV trim range.
+     - high
+     - Separate the latch outputs during T_off with a current several times the regenerative
+       pair's bias, and budget the latch offset through C_L / I.
+     - ``trim`` with mismatch
+     - RESULT_S2
+   * - S3
+     - Noise reverses one decision of a single search in about 9 % of parts near a half step,
+       so the search can land two codes off while noiseless transients pass.
+     - medium
+     - The tester procedure runs the search several times and loads the median through
+       ``trim_load``, checked in the logic bench with 1 mV rms of noise on the model.
+     - logic bench (not built yet)
+     - RESULT_S3
+   * - S4
+     - The input pair's current has no path while its stage is reset, so its source nodes
+       collapse and the next edge starts by charge sharing.
+     - medium
+     - Steer each drain current to vdd through a matched dummy until the launch edge.
+     - ``staircase``, ``step``
+     - RESULT_S4

@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Figures are from the schematic at tt unless a corner is named.
+
+## TDC stage delay above the planned range
+
+One tapped starved stage with its flip-flop load and 2 fF of wire measured 46 ps, and 49 ps in the finished chain, against the 24 to 35 ps of the plan. An unstarved inverter at a fan-out of one already takes 26 to 27 ps in this kit, and the stage delay was found to be mostly ordinary gate delay: 20 % more bias current shortened it by only 3 %.
+
+Fix: t_inv = 49 ps was accepted and the rest of the chain was scaled to it, with K = t_inv / 60 mV = 0.817 ps/mV and the full-scale skew at the amplifier input at ±49 ps. The weak dependence on I_M means that t_inv does not follow C R across corners (74 ps at ss_cold, 38 ps at ff_hot in the block run), which stays open for the corner work.
+
+## Odd and even TDC thresholds apart
+
+The first chain compared each tap with its own complement. Rising and falling taps crossed their complements at different voltages, so the thresholds of the even flip-flops sat about 30 ps (0.6 t_inv) earlier than those of the odd ones. The first whole-converter staircase showed it as missing codes 1, 7, 11 and 13.
+
+Fix: see the current `tdc` cell. The rising and falling stage delays were equalised and the comparison made symmetric.
+
+## Expansive time-amplifier transfer
+
+The first amplifier had chord gains of 6.6 to 6.8 between 5 and 25 ps and 8.1 at 46 ps, because its offset delay was short against the full-scale skew. The end-point LSB came out at 7.99 mV, and the inner codes were wider than the outer ones.
+
+Fix: T_off was lengthened towards 2.5 t_inv with tau scaled to keep the gain, so that the artanh bend stays small over ±49 ps.
+
+## Timeout too late at the slow corners
+
+With the timeout ramp sized for 4.0 ns at tt, the timeout rose at 5.09 ns at ss_hot and never fired at ss_cold before the reset phase cleared the ramp, because the ramp delay follows C R, which spreads by -20 to +35 % over the corners.
+
+Fix: the ramp capacitor was reduced to 3.27 um x 3.27 um, giving 3.6 ns at tt and 4.9 ns at ss_cold. The TDC's own delay from timeout to flip-flop clock still has to fit before the reset at ss_cold.
+
+## Bias current follows a slow supply ramp
+
+With a 100 us supply ramp the bias currents came within 2 % of their final values only 6.3 to 8.3 us after the supply reached 90 %, against the start-up limit of 5 us. The reference itself starts in 0.1 to 0.16 us. I_M = V_M / R follows V_M, which follows the supply, so the current keeps rising until the ramp ends 10 us after the 90 % point.
+
+Fix: none yet. A reference that does not follow the supply for the starved stages would cure this and the supply dependence of the LSB together.
+
+## Simulation cost of one conversion
+
+The first whole-converter staircase took 398 s for 19 conversions at tt (about 20 s each) with gear integration and a 10 ps step limit. Relaxing reltol to 1e-3 was tried and rejected: it moved the amplifier's output skew from 99 ps to 54 ps.
+
+Fix: trapezoidal integration with a 50 ps step limit and KLU, which moved the amplifier output skews by at most 1.7 ps (0.035 t_inv) against gear with a 10 ps limit and cut the time by about 40 %. The TDC and the amplifier were then reduced in device count.
+
+## Co-simulation cannot be reset or shared
+
+A second `tran` after `reset` hung in the Icarus co-simulation, and a second Icarus `d_cosim` in the same run refused to start ("This VVP simulation has already run and can not be reused").
+
+Fix: each search runs as a bisection inside one transient, with the tester model compiled into the same Icarus simulation as the logic (`benches/tester/search_cosim.sv`). Separate searches run as separate ngspice runs.
+
+## Plus-arguments read as parameters
+
+ngspice evaluated `"+name0=first_mv"` in a `sim_args` list as a parameter expression and stopped on the undefined name. Plus-arguments that carry names are written without the equals sign (`+name0_first_mv`).
