@@ -9,7 +9,11 @@ necstep transfer, first and last transitions
 + "+low1=25", "+high1=80", "+threshold1=15", "+trim1=16", "+name1_last_mv"]
 
 .option method=trap reltol=1e-4 klu
-.save v(code) v(level)
+.save v(code) v(level) v(xdut.xtdc.tap3) v(xdut.xtdc.tap13)
 .tran 50p 196n
 .meas tran level_end find v(level) at=195n
+
+* stage delay of the chain, from ten stages of the first conversion
+.meas tran tap_span trig v(xdut.xtdc.tap3) val={vdd/2} cross=1 targ v(xdut.xtdc.tap13) val={vdd/2} cross=1
+.meas tran t_inv_ps param='tap_span/10*1e12'
 .end

@@ -15,10 +15,8 @@ import sys
 
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
-HOME_STEPS = 7
-CORNER_STEPS = 6
-AFTER_WINDOW_MV = 16.0
-BEFORE_WINDOW_MV = 40.0
+STEPS = 6
+WINDOW_MV = 8.0
 MIDDLE = 16
 
 
@@ -55,12 +53,13 @@ def search_body(root):
     ])
 
 
-def offset_body(searches, steps):
-    args = [f'"+searches={len(searches)}"', f'"+steps={steps}"', '"+warmup=1"']
-    for index, (name, code, window) in enumerate(searches):
-        args += [f'"+low{index}={-window}"', f'"+high{index}={window}"', f'"+threshold{index}=8"',
+def offset_body(searches, steps=STEPS):
+    args = [f'"+searches={len(searches)}"', f'"+steps={steps}"', '"+warmup=1"', '"+settle=1"']
+    for index, (name, code, centre) in enumerate(searches):
+        args += [f'"+low{index}={centre - WINDOW_MV:.3f}"', f'"+high{index}={centre + WINDOW_MV:.3f}"',
+                 f'"+threshold{index}=8"',
                  f'"+trim{index}={code}"', f'"+name{index}_{name}"']
-    conversions = 1 + steps * max(2, len(searches))
+    conversions = 1 + 2 * steps * len(searches)
     stop = 10 * (conversions + 2)
     return "\n".join([
         ".include benches/search.inc",
@@ -140,15 +139,17 @@ def main():
 
     home = run(folder, "offset_search_conditions", deck(
         "offsets at the search's conditions", search_header, netlist, root,
-        offset_body([("landed_mv", code, AFTER_WINDOW_MV), ("neighbour_mv", other, AFTER_WINDOW_MV)], HOME_STEPS)))
-    step_home, error = step_and_error(need(home, "landed_mv"), need(home, "neighbour_mv"), code, other)
+        offset_body([("landed_mv", code, 0.0), ("neighbour_mv", other, 0.0)])))
+    landed_home = need(home, "landed_mv")
+    step_home, error = step_and_error(landed_home, need(home, "neighbour_mv"), code, other)
 
-    # at the corner the step is taken between the landed code and code 16, or its neighbour at 16
+    # At the corner the step is taken between the landed code and code 16, or its neighbour when
+    # it landed on 16. Both windows are centred where the search's conditions put them.
     reference = MIDDLE if code != MIDDLE else other
     corner = run(folder, "offset_corner", deck(
         "offsets at the corner", header, netlist, root,
-        offset_body([("landed_mv", code, AFTER_WINDOW_MV), ("reference_mv", reference, BEFORE_WINDOW_MV)],
-                    CORNER_STEPS)))
+        offset_body([("landed_mv", code, landed_home),
+                     ("reference_mv", reference, landed_home + (reference - code) * step_home)])))
     landed = need(corner, "landed_mv")
     step_corner, _ = step_and_error(landed, need(corner, "reference_mv"), code, reference)
     before = need(corner, "reference_mv") if reference == MIDDLE else landed
@@ -159,7 +160,7 @@ def main():
     print(f"search_error_codes = {error}")
     print(f"step_mv = {step_corner:.4f}")
     print(f"step_search_conditions_mv = {step_home:.4f}")
-    print(f"offset_search_conditions_mv = {need(home, 'landed_mv'):.4f}")
+    print(f"offset_search_conditions_mv = {landed_home:.4f}")
 
 
 if __name__ == "__main__":

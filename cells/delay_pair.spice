@@ -20,7 +20,7 @@ xtn4 sn vbn_g vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * degenerated input pair
 xinp dp inp sp vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2 um2 for vth match, small drain cap
 xinn dn inn sn vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2 um2 for vth match, small drain cap
-xrs sp sn vss rppd w=0.5u l=9.5u $ sets k with the line current
+xrs sp sn vss rppd w=0.5u l=7.8u $ sets k with the line current
 
 * floor currents
 xflp dp vbn_m vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half unit, edge arrives at full steer

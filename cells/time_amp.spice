@@ -18,7 +18,15 @@ xen xdb xd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 
 .ends
 
-.subckt time_amp_latch vdd vss u ub v vb vbn_g win lose
+.subckt time_amp_latch vdd vss u ub v vb vbn_g win lose rst rstb cm
+
+* reset to the replica common mode
+* Left to equalise on its own, the common mode kept about 1 mV of the last decision, which moved
+* the next output by up to 50 ps. Both nodes are therefore tied to the replica level in reset.
+xrsn x rst y vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ shorts the pair in reset
+xrsp x rstb y vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ shorts the pair in reset
+xcmn x rst cm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sets the common mode in reset
+xcmp x rstb cm vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ sets the common mode in reset
 
 * regenerative pair on the constant-gm current
 xtl tl vbn_g vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ vbn_g unit
@@ -26,8 +34,8 @@ xn1 x y tl vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u $
 xn2 y x tl vss sg13_lv_nmos w=0.5u l=0.25u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ short, so the cmim load sets tau
 xp1 x y vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short, so the cmim load sets tau
 xp2 y x vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ short, so the cmim load sets tau
-xcx x vss cap_cmim w=5.7u l=5.7u $ 50 fF, tau for a chord gain of 8
-xcy y vss cap_cmim w=5.7u l=5.7u $ 50 fF, tau for a chord gain of 8
+xcx x vss cap_cmim w=5.15u l=5.15u $ 41 fF, tau for a chord gain of 8
+xcy y vss cap_cmim w=5.15u l=5.15u $ 41 fF, tau for a chord gain of 8
 
 * equalizer, open from the first edge
 xe1 x u e vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ well below 1/gm of the latch
@@ -62,8 +70,14 @@ xl2n lose lb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xpa vdd vss a vbn_m ab ad adb time_amp_path
 xpb vdd vss b vbn_m bb bd bdb time_amp_path
 
+* reset and the replica of the latch common mode
+xrstp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives four switch gates
+xrstn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives four switch gates
+xcmr cm cm vdd vdd sg13_lv_pmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ copy of one latch pmos
+xcms cm vbn_g vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half unit, the current of one latch side
+
 * latch 1 sees a against b + t_off, latch 2 sees b against a + t_off
-xl1 vdd vss a ab bd bdb vbn_g start ovn time_amp_latch
-xl2 vdd vss b bb ad adb vbn_g stop ovp time_amp_latch
+xl1 vdd vss a ab bd bdb vbn_g start ovn rst rstb cm time_amp_latch
+xl2 vdd vss b bb ad adb vbn_g stop ovp rst rstb cm time_amp_latch
 
 .ends

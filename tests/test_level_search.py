@@ -30,9 +30,9 @@ def test_two_transitions(bench):
 
 
 def test_offset_follows_trim(bench):
-    code, values, _ = run(bench, "+searches=2", "+steps=8", "+low0=-40", "+high0=40", "+threshold0=8",
-                          "+trim0=10", "+name0_at10_mv", "+low1=-40", "+high1=40", "+threshold1=8",
-                          "+trim1=20", "+name1_at20_mv", "+offset=-2.0", "+trim_step=1.5")
+    code, values, _ = run(bench, "+searches=2", "+steps=8", "+settle=1", "+warmup=1", "+low0=-40", "+high0=40",
+                          "+threshold0=8", "+trim0=10", "+name0_at10_mv", "+low1=-40", "+high1=40",
+                          "+threshold1=8", "+trim1=20", "+name1_at20_mv", "+offset=-2.0", "+trim_step=1.5")
     assert code == 0
     assert float(values["at10_mv"]) == pytest.approx(-2.0 - 6 * 1.5, abs=0.4)
     assert float(values["at20_mv"]) == pytest.approx(-2.0 + 4 * 1.5, abs=0.4)
@@ -55,3 +55,11 @@ def test_unbracketed_gives_no_figure(bench):
 def test_missing_window_fails(bench):
     code, values, _ = run(bench, "+searches=1", "+threshold0=8")
     assert code != 0 or not values
+
+
+def test_other_trims_need_settling(bench):
+    code, values, text = run(bench, "+searches=2", "+steps=8", "+low0=-40", "+high0=40", "+threshold0=8",
+                             "+trim0=10", "+name0_at10_mv", "+low1=-40", "+high1=40", "+threshold1=8",
+                             "+trim1=20", "+name1_at20_mv")
+    assert code != 0 and not values
+    assert "settle" in text

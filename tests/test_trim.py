@@ -71,9 +71,11 @@ def test_read_values_and_need():
 
 
 def test_offset_body_lists_every_search():
-    body = trim.offset_body([("a_mv", 17, 16.0), ("b_mv", 18, 16.0), ("c_mv", 16, 40.0)], 7)
-    assert '"+searches=3"' in body and '"+trim2=16"' in body and '"+low2=-40.0"' in body
-    assert ".tran 50p 240n" in body
+    body = trim.offset_body([("a_mv", 17, 0.0), ("b_mv", 18, 0.0), ("c_mv", 16, -12.5)], 7)
+    assert '"+searches=3"' in body and '"+trim2=16"' in body and '"+low2=-20.500"' in body
+    assert '"+high2=-4.500"' in body and '"+settle=1"' in body
+    # one warm-up and two conversions for each step of each search, then two to read the last
+    assert ".tran 50p 450n" in body
 
 
 @pytest.mark.parametrize("line", [

@@ -1,8 +1,10 @@
 `timescale 1ps / 1ps
 
 // Tester model for the transition searches. Several bisections share the conversions round
-// robin. A level is applied on the falling edge before its conversion, a trim code one
-// conversion earlier, and the result is read from the code register one conversion later.
+// robin. A level is applied on the falling edge before its conversion and the result is read
+// from the code register one conversion later. A trim load lands on the rising edge that
+// launches a conversion, so with +settle=1 every step takes two conversions under its own trim
+// and only the second is measured. Without it, every search must use one trim code.
 module level_search (
   input  logic [4:0]  din,
   output logic [19:0] dout
@@ -21,7 +23,7 @@ module level_search (
   assign code = din[3:0];
   assign dout = {trim_load, trim_value, level};
 
-  int  searches, steps, warmup, slots;
+  int  searches, steps, warmup, slots, settle;
   real low [MAX_SEARCHES];
   real high[MAX_SEARCHES];
   real low_start [MAX_SEARCHES];
@@ -33,7 +35,6 @@ module level_search (
   localparam int MAX_CONVERSIONS = 256;
 
   real applied[MAX_CONVERSIONS];
-  int  slot_of[MAX_CONVERSIONS];
   int  edge_count;
   bit  reported;
 
@@ -41,11 +42,21 @@ module level_search (
     return UNIT_MV * $rtoi((low[index] + high[index]) / 2.0 / UNIT_MV);
   endfunction
 
-  // conversion n belongs to slot (n - warmup - 1) mod slots, and slots past the searches idle
-  function automatic int slot_for(int conversion);
+  // the search that conversion n measures, or -1 for a warm-up, settling or idle conversion
+  function automatic int search_of(int conversion);
+    int k;
     if (conversion <= warmup)
-      return 0;
-    return (conversion - warmup - 1) % slots;
+      return -1;
+    k = conversion - warmup - 1;
+    if (settle)
+      return k % 2 == 1 ? (k / 2) % searches : -1;
+    return k % slots < searches ? k % slots : -1;
+  endfunction
+
+  function automatic int trim_of(int conversion);
+    if (settle && conversion > warmup)
+      return trim_code[((conversion - warmup - 1) / 2) % searches];
+    return trim_code[0];
   endfunction
 
   initial begin
@@ -53,6 +64,7 @@ module level_search (
     if (!$value$plusargs("searches=%d", searches)) searches = 1;
     if (!$value$plusargs("steps=%d", steps)) steps = 8;
     if (!$value$plusargs("warmup=%d", warmup)) warmup = 2;
+    if (!$value$plusargs("settle=%d", settle)) settle = 0;
     if (searches < 1 || searches > MAX_SEARCHES) begin
       $display("level_search: %0d searches is out of range", searches);
       $fatal(1);
@@ -80,8 +92,11 @@ module level_search (
       high_start[i] = high[i];
       taken[i] = 0;
     end
-    for (int n = 0; n < MAX_CONVERSIONS; n++)
-      slot_of[n] = -1;
+    for (int i = 1; i < searches; i++)
+      if (!settle && trim_code[i] != trim_code[0]) begin
+        $display("level_search: searches with other trim codes need +settle=1");
+        $fatal(1);
+      end
     edge_count = 0;
     reported = 0;
     trim_load = 1'b1;
@@ -99,34 +114,27 @@ module level_search (
 
     // result of the conversion registered at the last rising edge
     finished_conversion = edge_count - 1;
-    if (finished_conversion > warmup && finished_conversion < MAX_CONVERSIONS
-        && slot_of[finished_conversion] >= 0) begin
-      index = slot_of[finished_conversion];
-      if (index < searches && taken[index] < steps) begin
-        if (int'(code) >= threshold[index])
-          high[index] = applied[finished_conversion];
-        else
-          low[index] = applied[finished_conversion];
-        taken[index] = taken[index] + 1;
-      end
+    index = search_of(finished_conversion);
+    if (index >= 0 && taken[index] < steps) begin
+      if (int'(code) >= threshold[index])
+        high[index] = applied[finished_conversion];
+      else
+        low[index] = applied[finished_conversion];
+      taken[index] = taken[index] + 1;
     end
 
-    // level for the next conversion
+    // level for the next conversion, and the trim that its rising edge loads
     next_conversion = edge_count + 1;
-    index = slot_for(next_conversion);
     if (next_conversion >= MAX_CONVERSIONS) begin
       $display("level_search: more than %0d conversions", MAX_CONVERSIONS);
       $fatal(1);
     end
-    slot_of[next_conversion] = next_conversion <= warmup ? MAX_SEARCHES : index;
-    if (index < searches && taken[index] < steps) begin
+    index = search_of(next_conversion);
+    if (index >= 0 && taken[index] < steps) begin
       applied[next_conversion] = middle(index);
       level <= 14'($rtoi(middle(index) / UNIT_MV));
     end
-
-    // trim code one conversion ahead, because a load takes effect on the rising edge
-    index = slot_for(next_conversion + 1);
-    trim_value <= 5'(trim_code[index < searches ? index : 0]);
+    trim_value <= 5'(trim_of(next_conversion));
 
     if (!reported) begin
       bit all_done;

@@ -26,10 +26,14 @@ module level_search_tb;
     if (!$value$plusargs("offset=%f", offset_mv)) offset_mv = 0.0;
     if (!$value$plusargs("trim_step=%f", trim_step_mv)) trim_step_mv = 1.5;
     #5000;
-    repeat (60) begin
+    repeat (80) begin
       #5000 clk = 1;
       code <= 4'(pending);
-      pending = convert($signed(dout[13:0]) / 64.0, trim_active);
+      // a trim that changes on the launching edge spoils that conversion, as in the macro
+      if (dout[19] && dout[18:14] != trim_active)
+        pending = 15 - convert($signed(dout[13:0]) / 64.0, trim_active);
+      else
+        pending = convert($signed(dout[13:0]) / 64.0, trim_active);
       if (dout[19]) trim_active <= dout[18:14];
       #5000 clk = 0;
     end

@@ -20,6 +20,18 @@ The first amplifier had chord gains of 6.6 to 6.8 between 5 and 25 ps and 8.1 at
 
 Fix: T_off was lengthened towards 2.5 t_inv with tau scaled to keep the gain, so that the artanh bend stays small over ±49 ps.
 
+## Amplifier characterised on the first conversion only
+
+The amplifier was first sized in runs that held a single conversion started from the DC operating point, where its chord gain was 8.0. In the converter, with a conversion every 10 ns, the same cells gave 6.0, and K fell from 0.816 to 0.754 ps/mV. The latch nodes do not return to their operating-point state within the reset phase, so the first conversion is not representative.
+
+Fix: every block figure is now taken from repeated conversions in the converter's own benches, and the amplifier was resized there.
+
+## Amplifier remembered the last decision
+
+With a +10 mV input the amplifier's output skew was 97 ps after a conversion at +50 mV and 47 ps after one at -50 mV, while the skew at its input stayed at 8.4 ps. The two latch nodes were equalised by the input edges only, and their common mode kept about 1 mV of the previous decision, which the detectors turn into tens of picoseconds. Shorting the two nodes in reset left a 28 ps difference.
+
+Fix: in reset both nodes of each latch are tied to a replica of the latch's own common mode (one latch PMOS on half a constant-gm unit). The output for +10 mV then stayed within 1.7 ps over the same sequence, and the load capacitors were reduced from 84 fF to 41 fF to bring the gain back to 8.
+
 ## Timeout too late at the slow corners
 
 With the timeout ramp sized for 4.0 ns at tt, the timeout rose at 5.09 ns at ss_hot and never fired at ss_cold before the reset phase cleared the ramp, because the ramp delay follows C R, which spreads by -20 to +35 % over the corners.
