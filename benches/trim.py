@@ -15,7 +15,7 @@ import sys
 
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
-STEPS = 6
+STEPS = 5
 WINDOW_MV = 8.0
 MIDDLE = 16
 
@@ -47,9 +47,9 @@ def search_body(root):
         '.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p',
         ".include benches/search_run.inc",
         ".save v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_done)",
-        ".tran 50p 176n",
-        *(f".meas tran trim_bit{k} find v(t{k}) at=175n" for k in range(5)),
-        ".meas tran done find v(trim_done) at=175n",
+        ".tran 50p 166n",
+        *(f".meas tran trim_bit{k} find v(t{k}) at=165n" for k in range(5)),
+        ".meas tran done find v(trim_done) at=165n",
     ])
 
 

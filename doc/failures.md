@@ -32,6 +32,12 @@ With a +10 mV input the amplifier's output skew was 97 ps after a conversion at 
 
 Fix: in reset both nodes of each latch are tied to a replica of the latch's own common mode (one latch PMOS on half a constant-gm unit). The output for +10 mV then stayed within 1.7 ps over the same sequence, and the load capacitors were reduced from 84 fF to 41 fF to bring the gain back to 8.
 
+## Trim bits below 1 um did not weigh in
+
+The trim search at tt landed on code 16 with offsets at codes 16 and 17 equal within 0.25 mV. Offsets measured at single-bit codes in the converter gave bit weights of 0, 2.5, 4.7, 12.5 and 24.7 mV for bits 0 to 4 against 1.5, 3, 6, 12 and 24 mV. The trim devices are MOS capacitors on a fast edge, and the narrow ones (0.3 um) switched no visible load at all. The first sizes had been checked with single conversions from the operating point only.
+
+Fix: bits 0 to 2 were resized from their measured steps (bit 0 at 0.6 um by 0.13 um, bit 1 at 0.26 um length, bit 2 at 0.27 um), and the same devices were placed in line N's fixed copy. The weights depend steeply on the device length (bit 1 went from 2.5 to 4.7 mV between 0.25 and 0.30 um), so the step has to be followed over the corners.
+
 ## Timeout too late at the slow corners
 
 With the timeout ramp sized for 4.0 ns at tt, the timeout rose at 5.09 ns at ss_hot and never fired at ss_cold before the reset phase cleared the ramp, because the ramp delay follows C R, which spreads by -20 to +35 % over the corners.
