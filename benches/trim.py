@@ -15,8 +15,9 @@ import sys
 
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
-STEPS = 5
-WINDOW_MV = 8.0
+STEPS = 6
+HOME_WINDOW_MV = 16.0
+CORNER_WINDOW_MV = 8.0
 MIDDLE = 16
 
 
@@ -53,10 +54,10 @@ def search_body(root):
     ])
 
 
-def offset_body(searches, steps=STEPS):
+def offset_body(searches, window, steps=STEPS):
     args = [f'"+searches={len(searches)}"', f'"+steps={steps}"', '"+warmup=1"', '"+settle=1"']
     for index, (name, code, centre) in enumerate(searches):
-        args += [f'"+low{index}={centre - WINDOW_MV:.3f}"', f'"+high{index}={centre + WINDOW_MV:.3f}"',
+        args += [f'"+low{index}={centre - window:.3f}"', f'"+high{index}={centre + window:.3f}"',
                  f'"+threshold{index}=8"',
                  f'"+trim{index}={code}"', f'"+name{index}_{name}"']
     conversions = 1 + 2 * steps * len(searches)
@@ -116,11 +117,15 @@ def need(values, name):
 
 
 def step_and_error(offset_landed, offset_neighbour, code, other):
-    """Trim step in mV per code, and the distance of the landed code from the least offset."""
+    """Trim step in mV per code, and the distance of the landed code from the least offset.
+
+    Higher codes load line P and move the transition up, so the offset at code + j is taken as
+    offset + j step. Where the neighbour shows no positive step (a dead trim code), only the two
+    measured codes are compared.
+    """
     step = (offset_neighbour - offset_landed) / (other - code)
     if step <= 0:
-        raise BenchError(f"the offset does not rise with the trim code ({offset_landed} to {offset_neighbour})")
-    # higher codes load line P and move the transition up, so the offset at code + j is offset + j step
+        return step, 0 if abs(offset_landed) <= abs(offset_neighbour) else 1
     best = round(-offset_landed / step)
     return step, abs(best)
 
@@ -139,7 +144,7 @@ def main():
 
     home = run(folder, "offset_search_conditions", deck(
         "offsets at the search's conditions", search_header, netlist, root,
-        offset_body([("landed_mv", code, 0.0), ("neighbour_mv", other, 0.0)])))
+        offset_body([("landed_mv", code, 0.0), ("neighbour_mv", other, 0.0)], HOME_WINDOW_MV)))
     landed_home = need(home, "landed_mv")
     step_home, error = step_and_error(landed_home, need(home, "neighbour_mv"), code, other)
 
@@ -149,7 +154,8 @@ def main():
     corner = run(folder, "offset_corner", deck(
         "offsets at the corner", header, netlist, root,
         offset_body([("landed_mv", code, landed_home),
-                     ("reference_mv", reference, landed_home + (reference - code) * step_home)])))
+                     ("reference_mv", reference, landed_home + (reference - code) * max(step_home, 0.0))],
+                    CORNER_WINDOW_MV)))
     landed = need(corner, "landed_mv")
     step_corner, _ = step_and_error(landed, need(corner, "reference_mv"), code, reference)
     before = need(corner, "reference_mv") if reference == MIDDLE else landed
@@ -160,6 +166,7 @@ def main():
     print(f"search_error_codes = {error}")
     print(f"step_mv = {step_corner:.4f}")
     print(f"step_search_conditions_mv = {step_home:.4f}")
+    print(f"offset_neighbour_mv = {need(home, 'neighbour_mv'):.4f}")
     print(f"offset_search_conditions_mv = {landed_home:.4f}")
 
 

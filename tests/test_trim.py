@@ -58,9 +58,11 @@ def test_step_from_lower_neighbour():
     assert found == 1
 
 
-def test_reversed_trim_fails():
-    with pytest.raises(trim.BenchError):
-        trim.step_and_error(1.0, -0.5, 20, 21)
+@pytest.mark.parametrize("landed, neighbour, error", [(-0.1, -0.1, 0), (0.6, -0.2, 1), (-0.5, -0.6, 0)])
+def test_dead_or_reversed_step_compares_the_two_codes(landed, neighbour, error):
+    step, found = trim.step_and_error(landed, neighbour, 20, 21)
+    assert step <= 0
+    assert found == error
 
 
 def test_read_values_and_need():
@@ -71,7 +73,7 @@ def test_read_values_and_need():
 
 
 def test_offset_body_lists_every_search():
-    body = trim.offset_body([("a_mv", 17, 0.0), ("b_mv", 18, 0.0), ("c_mv", 16, -12.5)], 7)
+    body = trim.offset_body([("a_mv", 17, 0.0), ("b_mv", 18, 0.0), ("c_mv", 16, -12.5)], 8.0, 7)
     assert '"+searches=3"' in body and '"+trim2=16"' in body and '"+low2=-20.500"' in body
     assert '"+high2=-4.500"' in body and '"+settle=1"' in body
     # one warm-up and two conversions for each step of each search, then two to read the last
