@@ -5,8 +5,9 @@ The search runs in the logic through d_cosim. The offsets are the 7/8 transition
 tester bisection of benches/tester/level_search.sv, at the landed code and its upper neighbour
 under the search's conditions, and at the landed code and code 16 at the corner. The step printed
 for the corner is the mean step between those two codes (the neighbour's when the landed code is 16).
-Both runs take the same header, so the same seed draws the same sample (checked while designing:
-two runs with one seed gave the same offset, and two seeds gave different ones).
+Both runs take the same header, so the same seed draws the same sample. This was checked once at tt
+and code 16 with the mismatch models: two runs with seed 3 under the same conditions both gave
+-31.05 mV, and seed 5 gave +11.48 mV.
 """
 import os
 import re

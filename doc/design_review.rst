@@ -24,73 +24,73 @@ its result on the schematic today. Results name the ``signoff sim`` run that mad
      - Latches on a constant-gm current on rppd, T_off starved by I_M = V_M / R on the same
        rppd.
      - ``ta`` at every corner
-     - RESULT_R1
+     - Open. At tt A = 7.91 to 8.16, but 2.4 at ss_cold and 9.5 at ss_hot (``ta``, all corners): the latch and T_off do not follow the same R C yet.
    * - R2
      - A self-biased rppd reference does not hold I R over temperature, so the LSB runs from
        5.8 to 9.5 mV.
      - high
      - The chain is made ratiometric so that the LSB follows V_M only.
      - ``transfer`` at every corner
-     - RESULT_R2
+     - Open. LSB 7.31 mV at tt, 6.83 to 15.9 mV over the corners (``transfer``, all corners).
    * - R3
      - With a small-signal gain of 8 the artanh bend moves the outer transitions inwards and
        any offset over 0.87 mV breaks the exact codes at tt.
      - high
      - Size for a chord gain of 8 between the full-scale skews, T_off at least 2.5 t_inv.
      - ``staircase`` at tt, ``ta``
-     - RESULT_R3
+     - Met at tt. Chord gains 7.91 to 8.16 up to 25 ps, every staircase code exact with trim code 16 (``staircase``, ``ta`` at tt).
    * - R4
      - A starved stage with a flip-flop load cannot reach 24 ps, so a fixed K makes the LSB
        10.9 mV.
      - high
      - Measure t_inv first and set K = t_inv / 60 mV from it.
      - first ``tdc`` stage run, ``transfer``
-     - RESULT_R4
+     - Done. t_inv measured at 49 ps on one tapped stage and 50.3 ps in the converter, K set to t_inv / 60 mV = 0.83 ps/mV (0.826 measured).
    * - R5
      - The stop tree's insertion delay sat in the stop path only, a 15.6 mV offset.
      - high
      - The chain's first stage is fed through a replica of one tree branch with the same
        dummy load.
      - ``staircase``, ``trim``
-     - RESULT_R5
+     - Done. Transitions at -51.7 and +50.6 mV at tt, a midpoint offset of -0.5 mV at code 16 (``transfer`` at tt).
    * - R6
      - Matched area on the starved node made a 14 ns pole, so the staircase lagged.
      - high
      - Input pair drains starve the modulated stage directly, matched area in the tail sources.
      - ``staircase``, ``step``
-     - RESULT_R6
+     - Met at tt. Full-scale steps out of over-range give no wrong code (``step`` at tt).
    * - R7
      - A trim step of 0.6 ps at a starved node needs 25 to 50 aF, below any device.
      - high
      - The trim load hangs on line P's output buffer, line N carries the copy at code 16.
      - ``trim`` (``step_mv``)
-     - RESULT_R7
+     - Partly. Bits 3 and 4 weigh 12.5 and 24.7 mV as planned, the small bits had to be resized from measured steps (``doc/failures.md``), and the step is printed by ``trim``.
    * - R8
      - A search repeated at every corner hides the drift of a part trimmed once at 27 C.
      - medium
      - The trim bench searches at 27 C and 1.2 V and measures the offset at the corner on the
        same sample.
      - ``trim``
-     - RESULT_R8
+     - Built. ``trim`` searches at 27 C and 1.2 V and measures at the corner on the same sample. Its figures are in the sign-off run.
    * - R9
      - Inputs beyond full scale fold back or repeat a stale code.
      - medium
      - Floor current in each line, over-range flags force 0 or 15, a timeout edge clocks the
        flip-flops in every conversion.
      - ``overrange``, ``step``
-     - RESULT_R9
+     - Met at tt. Steps to ±0.5 V and back give no wrong code (``overrange`` at tt).
    * - R10
      - Sign-off CPU time does not close at 10 CPU seconds a conversion.
      - high
      - Cost measured first, logic in ``d_cosim``, short benches, faults on short benches.
      - CI time per bench
-     - RESULT_R10
+     - Open. About 10 CPU seconds a conversion against the 3 planned, most of it in the TDC. The benches were cut to the conversions their figures need (``README.md``).
    * - R11
      - 25 uA lines give 3 mV rms of noise, two trim steps.
      - medium
      - Lines at about 40 uA, noise printed beside the trim step.
      - ``noise``
-     - RESULT_R11
+     - Open. Estimated at 1.6 mV rms at tt (``noise``), over the 1 mV budget, mostly from the delay pair.
    * - S1
      - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
        a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.
@@ -98,7 +98,7 @@ its result on the schematic today. Results name the ``signoff sim`` run that mad
      - Starve the lines and the TDC from a voltage that does not follow the supply, keep V_M / R
        for T_off, and budget the whole LSB error within ±7 %.
      - ``staircase``, ``transfer`` at every corner
-     - RESULT_S1
+     - Open and listed in ``signoff/pending``. The starved stages still run on V_M / R, and the LSB spreads far more than ±10 % today.
    * - S2
      - The latches' voltage offset shifts their timing by Vos tau g_m / I, about 3.4 ps at the
        amplifier input, so the offset sigma nears 10 mV against a ±23 mV trim range.
@@ -106,7 +106,7 @@ its result on the schematic today. Results name the ``signoff sim`` run that mad
      - Separate the latch outputs during T_off with a current several times the regenerative
        pair's bias, and budget the latch offset through C_L / I.
      - ``trim`` with mismatch
-     - RESULT_S2
+     - Open. The latch common mode is now reset to a replica each conversion, and one mismatch sample at tt (seed 5) gave 11.5 mV before trim. The mismatch rows in the sign-off run show the spread.
    * - S3
      - Noise reverses one decision of a single search in about 9 % of parts near a half step,
        so the search can land two codes off while noiseless transients pass.
@@ -114,11 +114,11 @@ its result on the schematic today. Results name the ``signoff sim`` run that mad
      - The tester procedure runs the search several times and loads the median through
        ``trim_load``, checked in the logic bench with 1 mV rms of noise on the model.
      - logic bench (not built yet)
-     - RESULT_S3
+     - Not built yet, listed in ``signoff/pending`` (the logic bench and the tester procedure).
    * - S4
      - The input pair's current has no path while its stage is reset, so its source nodes
        collapse and the next edge starts by charge sharing.
      - medium
      - Steer each drain current to vdd through a matched dummy until the launch edge.
      - ``staircase``, ``step``
-     - RESULT_S4
+     - Done in ``delay_pair``. The amplifier's input skew for +10 mV stayed within 0.2 ps after conversions at +50 and -50 mV.
