@@ -1,4 +1,5 @@
 necstep staircase, 16 levels at code centres
+* trim code that the search lands on for the nominal circuit at tt (trim bench without mismatch)
 .param trim_code=16
 .include benches/harness.inc
 .include benches/cosim.inc

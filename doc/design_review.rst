@@ -64,7 +64,7 @@ its result on the schematic today. Results name the ``signoff sim`` run that mad
      - high
      - The trim load hangs on line P's output buffer, line N carries the copy at code 16.
      - ``trim`` (``step_mv``)
-     - Partly. Bits 3 and 4 weigh 12.5 and 24.7 mV as planned, the small bits had to be resized from measured steps (``doc/failures.md``), and the step is printed by ``trim``.
+     - Open. Bits 3 and 4 weigh 12.5 and 24.7 mV as planned, but the small bits fall short. On the nominal circuit at tt the search lands on code 16 and bit 0 adds no visible step at 16 to 17 (``trim``, ``step_mv`` = 0).
    * - R8
      - A search repeated at every corner hides the drift of a part trimmed once at 27 C.
      - medium

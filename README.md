@@ -14,9 +14,7 @@ The blocks are hand-written SPICE subcircuits in `cells/`, one block a file, and
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), simulated in ngspice with the kit's models, through `signoff sim signoff/necstep.toml BENCH --corner CORNER` on the committed sources.
-
-The corner figures come from `signoff sim signoff/necstep.toml ta transfer` run at all five corners on the committed cells, and the tt figures of the other benches from `signoff sim signoff/necstep.toml BENCH --corner tt`. They are schematic figures, with estimated wire loads and junction areas, and no layout has been extracted yet.
+Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models. No layout has been drawn or extracted yet. They come from the `signoff run signoff/necstep.toml` of `.ci/run` on the committed sources, and the same figures were seen in `signoff sim` runs of each bench.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -27,11 +25,11 @@ The corner figures come from `signoff sim signoff/necstep.toml ta transfer` run 
 | LSB by end-point fit (mV) | 7.31 | 15.94 | 13.52 | 14.08 | 6.83 | `transfer` |
 | First / last transition (mV) | -51.7 / 50.6 | -114.6 / 108.5 | -95.8 / 93.5 | -101.5 / 95.6 | -47.2 / 48.4 | `transfer` |
 
-At tt the 16-level staircase gives every code exactly (codes 0 to 15 at the 16 code centres, trim code 16), the converter draws 0.369 mW at 100 MS/s with the logic at transistor level (0.317 mW macro, 0.052 mW logic), steps to ±0.5 V and back and full-scale steps out of over-range give no wrong code, and the input-referred noise is estimated at 1.6 mV rms (1.47 mV from the delay pair, 0.65 mV from the latch). The bias settles within 0.11 us of a 1 us supply ramp but only 8.1 us after the 90 % point of a 100 us ramp, against the start-up limit of 5 us.
+At tt the 16-level staircase gives every code exactly (codes 0 to 15 at the 16 code centres, trim code 16), the converter draws 0.405 mW at 100 MS/s with the logic at transistor level (0.353 mW macro, 0.052 mW logic), steps to ±0.5 V and back and full-scale steps out of over-range give no wrong code, and the input-referred noise is estimated at 1.6 mV rms (1.47 mV from the delay pair, 0.65 mV from the latch). The bias settles within 0.11 us of a 1 us supply ramp but only 8.1 us after the 90 % point of a 100 us ramp, against the start-up limit of 5 us.
 
 The corners do not track yet. The amplifier gain falls to 2.5 at ss_cold, K spreads by a factor of 5.5 and t_inv by 1.9, so the LSB moves from 6.8 to 15.9 mV. These rows stand in `signoff/pending` with their figures, together with every part of the specification that is not built yet.
 
-One conversion of the whole macro costs about 10 CPU seconds at tt (the staircase's 19.6 conversions took 204 s with trapezoidal integration, a 50 ps step limit and KLU), more than the 3 s planned. Most of it is the TDC, 450 of the macro's 750 MOS devices: the same run with the TDC replaced by resistors took a fifth of the time. The benches were therefore cut to the conversions their figures need: 18 for the staircase and the transfer (two bisections interleaved, one step a conversion), 12 for the amplifier, and about 65 for one trim sample (search, then two pairs of bisections with a settling conversion before each trim change).
+One conversion of the whole macro costs about 14 CPU seconds at tt and 15 at ss_cold in the CI run, with eight runs sharing eight cores (the staircase took 283 s and 291 s for its 19.6 conversions, with trapezoidal integration, a 50 ps step limit and KLU). That is far more than the 3 s planned. Most of it is the TDC, 450 of the macro's 627 MOS devices: a staircase run with the TDC replaced by resistors took a fifth of the time. The benches were therefore cut to the conversions their figures need: 18 for the staircase, 20 for the transfer (two bisections interleaved, one step a conversion), 12 for the amplifier, and about 67 for one trim sample (the search, then two pairs of bisections with a settling conversion before each trim change).
 
 CI_TIMES
 

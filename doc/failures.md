@@ -36,7 +36,7 @@ Fix: in reset both nodes of each latch are tied to a replica of the latch's own 
 
 The trim search at tt landed on code 16 with offsets at codes 16 and 17 equal within 0.25 mV. Offsets measured at single-bit codes in the converter gave bit weights of 0, 2.5, 4.7, 12.5 and 24.7 mV for bits 0 to 4 against 1.5, 3, 6, 12 and 24 mV. The trim devices are MOS capacitors on a fast edge, and the narrow ones (0.3 um) switched no visible load at all. The first sizes had been checked with single conversions from the operating point only.
 
-Fix: bits 0 to 2 were resized from their measured steps (bit 0 at 0.6 um by 0.13 um, bit 1 at 0.26 um length, bit 2 at 0.27 um), and the same devices were placed in line N's fixed copy. The weights depend steeply on the device length (bit 1 went from 2.5 to 4.7 mV between 0.25 and 0.30 um), so the step has to be followed over the corners.
+Fix: bits 0 to 2 were resized from their measured steps (bit 0 at 0.6 um by 0.13 um, bit 1 at 0.26 um length, bit 2 at 0.27 um), and the same devices were placed in line N's fixed copy. The weights depend steeply on the device length (bit 1 went from 2.5 to 4.7 mV between 0.25 and 0.30 um), so the step has to be followed over the corners. Bit 0 is still not fixed: on the nominal circuit at tt the search lands on code 16 and codes 16 and 17 give the same offset (-0.25 mV) within the 0.5 mV resolution of that run, while a 0.6 um by 0.16 um bit 0 had moved the offset by 2.5 mV between codes 0 and 1. Its weight seems to depend on which other bits load the buffer.
 
 ## Timeout too late at the slow corners
 
@@ -49,6 +49,12 @@ Fix: the ramp capacitor was reduced to 3.27 um x 3.27 um, giving 3.6 ns at tt an
 With a 100 us supply ramp the bias currents came within 2 % of their final values only 6.3 to 8.3 us after the supply reached 90 %, against the start-up limit of 5 us. The reference itself starts in 0.1 to 0.16 us. I_M = V_M / R follows V_M, which follows the supply, so the current keeps rising until the ramp ends 10 us after the 90 % point.
 
 Fix: none yet. A reference that does not follow the supply for the starved stages would cure this and the supply dependence of the LSB together.
+
+## Trim bench stopped on most mismatch samples
+
+In the first sign-off run only three of the eight tt samples gave trim figures. The bench measures the offset at the corner in windows of ±8 mV centred on what the search's conditions predict. Where bit 0 was dead the predicted step was zero, so the code-16 window missed, and at ss_hot and ss_cold the offset moved by more than 8 mV from 27 C because K and A move that far. Such a sample stops, and its rows count as not measured.
+
+Fix: none yet. The windows should follow the measured bit weights and the corner's own K once those track.
 
 ## Simulation cost of one conversion
 
