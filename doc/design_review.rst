@@ -58,7 +58,7 @@ its result on the schematic today. Results name the ``signoff sim`` run that mad
      - high
      - Input pair drains starve the modulated stage directly, matched area in the tail sources.
      - ``staircase``, ``step``
-     - Met at tt. Full-scale steps out of over-range give no wrong code (``step`` at tt).
+     - Met at tt and at four corners. At ss_cold two conversions after over-range read 15 (``step``, all corners), cause not analysed yet.
    * - R7
      - A trim step of 0.6 ps at a starved node needs 25 to 50 aF, below any device.
      - high
@@ -71,26 +71,26 @@ its result on the schematic today. Results name the ``signoff sim`` run that mad
      - The trim bench searches at 27 C and 1.2 V and measures the offset at the corner on the
        same sample.
      - ``trim``
-     - Built. ``trim`` searches at 27 C and 1.2 V and measures at the corner on the same sample. Its figures are in the sign-off run.
+     - Built but short. ``trim`` searches at 27 C and 1.2 V and measures at the corner on the same sample. Three tt samples gave -1.6, -0.4 and -0.6 mV after trim, and most other samples stop because a corner window is not bracketed (``doc/failures.md``).
    * - R9
      - Inputs beyond full scale fold back or repeat a stale code.
      - medium
      - Floor current in each line, over-range flags force 0 or 15, a timeout edge clocks the
        flip-flops in every conversion.
      - ``overrange``, ``step``
-     - Met at tt. Steps to ±0.5 V and back give no wrong code (``overrange`` at tt).
+     - Met at tt and at four corners. At ss_cold the code-8 centre read 15 after each over-range step, two wrong codes (``overrange``, all corners), cause not analysed yet.
    * - R10
      - Sign-off CPU time does not close at 10 CPU seconds a conversion.
      - high
      - Cost measured first, logic in ``d_cosim``, short benches, faults on short benches.
      - CI time per bench
-     - Open. About 10 CPU seconds a conversion against the 3 planned, most of it in the TDC. The benches were cut to the conversions their figures need (``README.md``).
+     - Open. About 14 CPU seconds a conversion in the sign-off run against the 3 planned, most of it in the TDC, and 75 minutes for the spec check on eight cores. The benches were cut to the conversions their figures need (``README.md``).
    * - R11
      - 25 uA lines give 3 mV rms of noise, two trim steps.
      - medium
      - Lines at about 40 uA, noise printed beside the trim step.
      - ``noise``
-     - Open. Estimated at 1.6 mV rms at tt (``noise``), over the 1 mV budget, mostly from the delay pair.
+     - Open. Estimated at 1.54 mV rms at tt and 1.24 to 2.18 mV over the corners (``noise``), over the 1 mV budget, mostly from the delay pair.
    * - S1
      - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
        a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.
@@ -106,7 +106,7 @@ its result on the schematic today. Results name the ``signoff sim`` run that mad
      - Separate the latch outputs during T_off with a current several times the regenerative
        pair's bias, and budget the latch offset through C_L / I.
      - ``trim`` with mismatch
-     - Open. The latch common mode is now reset to a replica each conversion, and one mismatch sample at tt (seed 5) gave 11.5 mV before trim. The mismatch rows in the sign-off run show the spread.
+     - Open. The latch common mode is now reset to a replica each conversion. Before trim, single tt samples measured -31 mV (seed 3) and +11.5 mV (seed 5) at code 16, so the spread exceeds the ±23 mV trim range.
    * - S3
      - Noise reverses one decision of a single search in about 9 % of parts near a half step,
        so the search can land two codes off while noiseless transients pass.

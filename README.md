@@ -25,13 +25,27 @@ Every figure below comes from the schematic, with estimated wire loads and junct
 | LSB by end-point fit (mV) | 7.31 | 15.94 | 13.52 | 14.08 | 6.83 | `transfer` |
 | First / last transition (mV) | -51.7 / 50.6 | -114.6 / 108.5 | -95.8 / 93.5 | -101.5 / 95.6 | -47.2 / 48.4 | `transfer` |
 
-At tt the 16-level staircase gives every code exactly (codes 0 to 15 at the 16 code centres, trim code 16), the converter draws 0.405 mW at 100 MS/s with the logic at transistor level (0.353 mW macro, 0.052 mW logic), steps to ±0.5 V and back and full-scale steps out of over-range give no wrong code, and the input-referred noise is estimated at 1.6 mV rms (1.47 mV from the delay pair, 0.65 mV from the latch). The bias settles within 0.11 us of a 1 us supply ramp but only 8.1 us after the 90 % point of a 100 us ramp, against the start-up limit of 5 us.
+At tt the 16-level staircase gives every code exactly (codes 0 to 15 at the 16 code centres, trim code 16), the converter draws 0.405 mW at 100 MS/s with the logic at transistor level (0.353 mW macro, 0.052 mW logic), steps to ±0.5 V and back and full-scale steps out of over-range give no wrong code (but two wrong codes each at ss_cold), and the input-referred noise is estimated at 1.54 mV rms (1.39 mV from the delay pair, 0.65 mV from the latch, 1.24 to 2.18 mV over the corners). The bias settles within 0.11 us of a 1 us supply ramp but only 8.1 us after the 90 % point of a 100 us ramp, against the start-up limit of 5 us.
 
 The corners do not track yet. The amplifier gain falls to 2.5 at ss_cold, K spreads by a factor of 5.5 and t_inv by 1.9, so the LSB moves from 6.8 to 15.9 mV. These rows stand in `signoff/pending` with their figures, together with every part of the specification that is not built yet.
 
 One conversion of the whole macro costs about 14 CPU seconds at tt and 15 at ss_cold in the CI run, with eight runs sharing eight cores (the staircase took 283 s and 291 s for its 19.6 conversions, with trapezoidal integration, a 50 ps step limit and KLU). That is far more than the 3 s planned. Most of it is the TDC, 450 of the macro's 627 MOS devices: a staircase run with the TDC replaced by resistors took a fifth of the time. The benches were therefore cut to the conversions their figures need: 18 for the staircase, 20 for the transfer (two bisections interleaved, one step a conversion), 12 for the amplifier, and about 67 for one trim sample (the search, then two pairs of bisections with a settling conversion before each trim change).
 
-CI_TIMES
+The whole sign-off of `.ci/run` took 75 minutes of its spec check on eight cores, against the 30 minutes aimed at, most of it in the 40 trim runs. Each bench's runs took, in that run:
+
+| Bench | Runs | Each (s) | Total (s) |
+|---|---|---|---|
+| `staircase` | 5 | 253 to 295 | 1396 |
+| `transfer` | 5 | 256 to 333 | 1492 |
+| `ta` | 5 | 129 to 163 | 737 |
+| `power` | 1 | 359 | 359 |
+| `startup` | 5 | 71 to 138 | 445 |
+| `trim` | 40 | 461 to 994 | 30482 |
+| `overrange` | 5 | 83 to 97 | 446 |
+| `step` | 5 | 77 to 87 | 410 |
+| `noise` | 5 | 1 | 5 |
+
+The trim runs include those that stopped early (see `doc/failures.md`), so a full trim sample costs up to about 17 minutes, more than the 10 minutes a run was planned to take.
 
 ## Getting started
 

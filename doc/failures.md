@@ -56,6 +56,12 @@ In the first sign-off run only three of the eight tt samples gave trim figures. 
 
 Fix: none yet. The windows should follow the measured bit weights and the corner's own K once those track.
 
+## Codes stuck at 15 after over-range at ss_cold
+
+In the first sign-off run the over-range and step benches gave two wrong codes each at ss_cold and none at the other corners: after a step to +0.5 V or -0.5 V, the centre of code 8 read 15 in the conversions that followed, while it read 8 before the step.
+
+Fix: none yet, the cause has not been analysed. The timeout rises about 0.1 ns before the reset phase at ss_cold, which is the first suspect.
+
 ## Simulation cost of one conversion
 
 The first whole-converter staircase took 398 s for 19 conversions at tt (about 20 s each) with gear integration and a 10 ps step limit. Relaxing reltol to 1e-3 was tried and rejected: it moved the amplifier's output skew from 99 ps to 54 ps.
