@@ -102,8 +102,6 @@ module level_search (
     trim_load = 1'b1;
     trim_value = 5'(trim_code[0]);
     level = 14'($rtoi(middle(0) / UNIT_MV));
-    applied[1] = middle(0);
-    applied[2] = middle(0);
   end
 
   always @(posedge clk)
