@@ -3,13 +3,18 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/necstep_logic.sv rtl/therm_decode.sv rtl/trim_search.sv
 LOGIC := build/logic
 
-.PHONY: all test staircase signoff clean
+.PHONY: all test staircase signoff crossed clean
 
-all: $(LOGIC)/necstep.vvp $(LOGIC)/necstep_logic.spice build/tester/search_cosim.vvp
+all: $(LOGIC)/necstep.vvp $(LOGIC)/logic_model.inc $(LOGIC)/necstep_logic.spice build/tester/tester_cosim.vvp \
+	build/bias/bias_loops.spice
 
 $(LOGIC)/necstep.vvp: rtl/necstep_cosim.sv $(RTL)
 	mkdir -p $(LOGIC)
 	iverilog -g2012 -o $@ $^
+
+# the d_cosim model line, with the absolute path that ngspice needs
+$(LOGIC)/logic_model.inc: $(LOGIC)/necstep.vvp
+	echo '.model necstep_logic d_cosim simulation="ivlng" sim_args=["$(CURDIR)/$<"] delay=150p' > $@
 
 $(LOGIC)/necstep_logic.json: flow/synth.tcl $(RTL)
 	mkdir -p $(LOGIC)
@@ -18,9 +23,13 @@ $(LOGIC)/necstep_logic.json: flow/synth.tcl $(RTL)
 $(LOGIC)/necstep_logic.spice: $(LOGIC)/necstep_logic.json flow/spice_netlist.py
 	python3 flow/spice_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice necstep_logic $@
 
-build/tester/search_cosim.vvp: benches/tester/search_cosim.sv benches/tester/level_search.sv $(RTL)
+build/tester/tester_cosim.vvp: benches/tester/tester_cosim.sv benches/tester/tester.sv $(RTL)
 	mkdir -p build/tester
-	iverilog -g2012 -s search_cosim -o $@ $^
+	iverilog -g2012 -s tester_cosim -o $@ $^
+
+build/bias/bias_loops.spice: cells/bias.spice benches/bias_loops.py
+	mkdir -p build/bias
+	python3 benches/bias_loops.py $< $@
 
 test: all
 	python3 -m pytest -q tests
@@ -30,6 +39,10 @@ staircase: all
 
 signoff: all
 	signoff run signoff/necstep.toml
+
+# block benches at the crossings outside the locked corners, recorded in the README
+crossed: all
+	python3 benches/crossed.py build/crossed tracking_cell tracking_bias tracking_core stability startup
 
 clean:
 	rm -rf build

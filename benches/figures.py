@@ -110,7 +110,9 @@ def ta(values):
     return result
 
 
-def read_columns(path, count):
+def read_columns(path, count=None):
+    """Rows of wrdata pairs as [time, value, value, ...]; count is the number of values, or None to
+    take it from the first row."""
     rows = []
     with open(path) as handle:
         for line in handle:
@@ -121,6 +123,10 @@ def read_columns(path, count):
                 row = [float(word) for word in words]
             except ValueError as error:
                 raise FigureError(f"{path}: {error}") from None
+            if count is None:
+                if len(row) % 2:
+                    raise FigureError(f"{path}: a row has {len(row)} columns, not pairs")
+                count = len(row) // 2
             if len(row) != 2 * count:
                 raise FigureError(f"{path}: a row has {len(row)} columns, not {2 * count}")
             rows.append([row[0]] + row[1::2])
@@ -130,11 +136,12 @@ def read_columns(path, count):
 
 
 def settle_time(rows, band=0.02):
-    """Seconds from the supply (column 1) reaching 90 % until columns 2 on stay in the band."""
+    """Seconds from the end of the supply ramp (column 1 at its final value) until columns 2 on
+    stay in the band around their final values."""
     supply_final = rows[-1][1]
-    start = next((row[0] for row in rows if row[1] >= 0.9 * supply_final), None)
-    if start is None or supply_final <= 0:
-        raise FigureError("the supply never reaches 90 %")
+    if supply_final <= 0:
+        raise FigureError("the supply ends at zero")
+    start = next(row[0] for row in rows if row[1] >= (1 - 1e-5) * supply_final)
     settled = rows[0][0]
     for column in range(2, len(rows[0])):
         final = rows[-1][column]
@@ -149,7 +156,9 @@ def settle_time(rows, band=0.02):
 def startup(folder):
     result = {}
     for ramp in ("1us", "100us"):
-        rows = read_columns(os.path.join(folder, f"startup_{ramp}.dat"), 5)
+        rows = read_columns(os.path.join(folder, f"startup_{ramp}.dat"))
+        if len(rows[0]) < 5:
+            raise FigureError(f"startup_{ramp}.dat holds fewer than three bias currents")
         result[f"settle_{ramp}_ramp_us"] = settle_time(rows) * 1e6
     result["settle_us"] = max(result.values())
     return result
@@ -182,7 +191,7 @@ def step(values):
     return wrong_codes(values, STEP)
 
 
-BENCHES = {"staircase": staircase, "transfer": transfer, "ta": ta, "overrange": overrange, "step": step}
+BENCHES = {"ta": ta, "overrange": overrange, "step": step}
 FOLDER_BENCHES = {"startup": startup}
 
 

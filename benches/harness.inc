@@ -3,6 +3,9 @@
 .include cells/core.spice
 .include cells/necstep.spice
 
+* solver settings of every conversion bench
+.option method=trap klu
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
@@ -17,7 +20,7 @@ rinn source_n vin_n 1k
 rcalp source_cal_p vcal_p 1k
 rcaln source_cal_n vcal_n 1k
 
-xdut vdd vss vin_p vin_n vcal_p vcal_n clk en cal t4 t3 t2 t1 t0
+xdut vdd vss vin_p vin_n vcal_p vcal_n clk en cal t4 t3 t2 t1 t0 l3 l2 l1 l0
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ovp ovn necstep
 
 * logic input pins and their wiring

@@ -1,5 +1,5 @@
 necstep supply power at 100 MS/s, logic at transistor level
-.param trim_code=16
+.param trim_code=16 lsb_code=8
 .include benches/harness.inc
 .include benches/stored_trim.inc
 .include build/logic/necstep_logic.spice
@@ -20,7 +20,6 @@ vlevel level 0 3.75m
 bsource_p source_p 0 v=0.7+v(level)/2
 bsource_n source_n 0 v=0.7-v(level)/2
 
-.option method=trap reltol=1e-4 klu
 .save i(vdd) i(vdd_logic) v(code0) v(code1) v(code2) v(code3)
 .tran 50p 131n
 

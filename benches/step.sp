@@ -1,8 +1,8 @@
 necstep full-scale steps out of over-range
-.param trim_code=16
+.param trim_code=16 lsb_code=8
 .include benches/harness.inc
 .include benches/cosim.inc
-.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p
+.include build/logic/logic_model.inc
 .include benches/stored_trim.inc
 
 * two warm-ups, references at the centres of codes 1 and 14, then over-range to the far centre
@@ -11,7 +11,6 @@ vlevel level 0 pwl(0 -48.75m 36n -48.75m 36.05n 48.75m 46n 48.75m 46.05n 500m
 bsource_p source_p 0 v=0.7+v(level)/2
 bsource_n source_n 0 v=0.7-v(level)/2
 
-.option method=trap reltol=1e-4 klu
 .save v(code) v(level)
 .tran 50p 96n
 

@@ -1,9 +1,9 @@
 necstep time amplifier, skews made by the delay pair
-.param trim_code=16
+.param trim_code=16 lsb_code=8
 .param k_ps_mv=0.75 skew_step=5
 .include benches/harness.inc
 .include benches/cosim.inc
-.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p
+.include build/logic/logic_model.inc
 .include benches/stored_trim.inc
 
 * skews of +-5 to +-25 ps at the amplifier input, in pairs, after two warm-ups at zero
@@ -20,7 +20,6 @@ vlevel level 0 pwl(0 0 26n 0 26.05n {1*skew_step/k_ps_mv*1m}
 bsource_p source_p 0 v=0.7+v(level)/2
 bsource_n source_n 0 v=0.7-v(level)/2
 
-.option method=trap reltol=1e-4 klu
 .save v(level) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.start) v(xdut.stop)
 .tran 50p 126n
 

@@ -13,38 +13,36 @@ module trim_search (
 
   logic       start_seen;
   logic       busy;
+  logic       waited;
   logic [2:0] bit_index;
-  logic [1:0] wait_count;
 
-  // a bit is set, converted once and decided on its third cycle:
-  // the first conversion after the change settles the load, the next is registered
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The trim moves on the falling edge, so the load has settled for the whole reset phase
+  // before the next conversion. A trial set on one falling edge is converted at the next
+  // rising edge and registered at the one after, so each bit takes two cycles.
+  always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trim       <= MIDDLE;
       done       <= 1'b0;
       busy       <= 1'b0;
       start_seen <= 1'b0;
+      waited     <= 1'b0;
       bit_index  <= 3'd4;
-      wait_count <= 2'd0;
     end else begin
       start_seen <= start;
 
       if (load) begin
-        trim       <= load_value;
-        busy       <= 1'b0;
-        done       <= 1'b0;
+        trim <= load_value;
+        busy <= 1'b0;
+        done <= 1'b0;
       end else if (start && !start_seen) begin
-        trim       <= MIDDLE;
-        busy       <= 1'b1;
-        done       <= 1'b0;
-        bit_index  <= 3'd4;
-        wait_count <= 2'd0;
+        trim      <= MIDDLE;
+        busy      <= 1'b1;
+        done      <= 1'b0;
+        waited    <= 1'b0;
+        bit_index <= 3'd4;
       end else if (busy) begin
-        if (wait_count != 2'd2) begin
-          wait_count <= wait_count + 2'd1;
-        end else begin
-          wait_count <= 2'd0;
-
+        waited <= !waited;
+        if (waited) begin
           // a positive reading means line P is early, so its load is kept
           if (!positive)
             trim[bit_index] <= 1'b0;

@@ -115,7 +115,7 @@ def test_ta_sign_of_output():
 
 
 def test_command_fails_on_missing_file(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "staircase",
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "ta",
                              str(tmp_path / "absent.log")], capture_output=True, text=True)
     assert result.returncode != 0
 
@@ -142,7 +142,7 @@ def test_settle_known_exponential(tmp_path):
     path = tmp_path / "r.dat"
     write_ramp(path, 1e-6, [0.5e-6, 1e-6, 0.2e-6, 0.1e-6])
     rows = figures.read_columns(path, 5)
-    expected = 1e-6 * 0.1 + 1e-6 * math.log(50)
+    expected = 1e-6 * math.log(50)
     assert figures.settle_time(rows) == pytest.approx(expected, rel=0.02)
 
 
@@ -150,7 +150,7 @@ def test_settle_known_exponential(tmp_path):
 def test_settle_takes_slowest_in_either_order(tmp_path, taus):
     path = tmp_path / "r.dat"
     write_ramp(path, 1e-6, taus, stop=30e-6)
-    expected = 0.1e-6 + 2e-6 * math.log(50)
+    expected = 2e-6 * math.log(50)
     assert figures.settle_time(figures.read_columns(path, 5)) == pytest.approx(expected, rel=0.02)
 
 
@@ -158,7 +158,7 @@ def test_startup_folder_and_garbled(tmp_path):
     write_ramp(tmp_path / "startup_1us.dat", 1e-6, [0.5e-6] * 4)
     write_ramp(tmp_path / "startup_100us.dat", 100e-6, [1e-6] * 4, stop=130e-6)
     result = figures.startup(str(tmp_path))
-    assert result["settle_us"] == pytest.approx(10 + math.log(50), rel=0.02)
+    assert result["settle_us"] == pytest.approx(math.log(50), rel=0.02)
     (tmp_path / "startup_1us.dat").write_text("0 1 2\n")
     with pytest.raises(figures.FigureError):
         figures.startup(str(tmp_path))
@@ -186,3 +186,21 @@ def test_step_references_either_way():
 def test_step_missing_code_fails():
     with pytest.raises(figures.FigureError):
         figures.step(codes_log([1, 14, 15, 1, 0]))
+
+
+def test_startup_needs_three_currents(tmp_path):
+    write_ramp(tmp_path / "startup_1us.dat", 1e-6, [0.5e-6] * 2)
+    write_ramp(tmp_path / "startup_100us.dat", 100e-6, [1e-6] * 2, stop=130e-6)
+    with pytest.raises(figures.FigureError):
+        figures.startup(str(tmp_path))
+
+
+def test_settle_counts_from_the_end_of_the_ramp_not_its_start(tmp_path):
+    # a current that follows the supply settles when the ramp ends, not at its 90 % point
+    path = tmp_path / "r.dat"
+    with open(path, "w") as handle:
+        for k in range(2001):
+            t = 130e-6 * k / 2000
+            supply = 1.2 * min(1.0, t / 100e-6)
+            handle.write(" ".join(f"{t:.6e} {value:.6e}" for value in [supply] + [supply * 1e-5] * 3) + "\n")
+    assert figures.settle_time(figures.read_columns(path)) == pytest.approx(0.0, abs=0.2e-6)

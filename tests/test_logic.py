@@ -30,7 +30,7 @@ def best_code(offset, step):
 def test_search_lands_within_one_code(trim_bench, offset):
     values = run(trim_bench, f"+offset={offset}", "+step=1.5")
     assert abs(values["trim"] - best_code(offset, 1.5)) <= 1
-    assert values["cycles"] <= 17
+    assert values["cycles"] <= 12
 
 
 def test_search_direction(trim_bench):

@@ -21,12 +21,12 @@ module trim_search_tb;
 
   always #5000 clk = ~clk;
 
-  // conversion launched on each rising edge with the trim loaded before it
+  // conversion launched on each rising edge with the trim that the falling edge before it set
   always @(posedge clk) begin
     real residual;
+    trim_active = trim;
     residual = offset_mv - (real'(trim_active) - 16.0) * step_mv;
     #3000 therm = residual > 0.0 ? 15'h00ff : 15'h007f;
-    trim_active = trim;
   end
 
   initial begin
@@ -41,9 +41,9 @@ module trim_search_tb;
     end
     $display("trim = %0d", trim);
     $display("cycles = %0d", cycles);
-    @(negedge clk) trim_value = 5'd7;
+    @(posedge clk) trim_value = 5'd7;
     trim_load = 1;
-    @(negedge clk) trim_load = 0;
+    @(posedge clk) trim_load = 0;
     $display("loaded = %0d", trim);
     $finish;
   end

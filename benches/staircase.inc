@@ -1,22 +1,18 @@
-necstep staircase, 16 levels at code centres
-* trim code that the search lands on for the nominal circuit at tt (trim bench without mismatch)
-.param trim_code=16
+* 16 levels at code centres, (k - 7.5) x 7.5 mV, two warm-up conversions at the first
 .include benches/harness.inc
 .include benches/cosim.inc
-.model necstep_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/necstep.vvp"] delay=150p
+.include build/logic/logic_model.inc
 .include benches/stored_trim.inc
 
-* levels (k - 7.5) x 7.5 mV, two warm-up conversions at the first
-vlevel level 0 pwl(0 -56.25m 36n -56.25m 36.05n -48.75m 46n -48.75m 46.05n -41.25m 
-+ 56n -41.25m 56.05n -33.75m 66n -33.75m 66.05n -26.25m 76n -26.25m 76.05n -18.75m 
-+ 86n -18.75m 86.05n -11.25m 96n -11.25m 96.05n -3.75m 106n -3.75m 106.05n 3.75m 
-+ 116n 3.75m 116.05n 11.25m 126n 11.25m 126.05n 18.75m 136n 18.75m 136.05n 26.25m 
-+ 146n 26.25m 146.05n 33.75m 156n 33.75m 156.05n 41.25m 166n 41.25m 166.05n 48.75m 
+vlevel level 0 pwl(0 -56.25m 36n -56.25m 36.05n -48.75m 46n -48.75m 46.05n -41.25m
++ 56n -41.25m 56.05n -33.75m 66n -33.75m 66.05n -26.25m 76n -26.25m 76.05n -18.75m
++ 86n -18.75m 86.05n -11.25m 96n -11.25m 96.05n -3.75m 106n -3.75m 106.05n 3.75m
++ 116n 3.75m 116.05n 11.25m 126n 11.25m 126.05n 18.75m 136n 18.75m 136.05n 26.25m
++ 146n 26.25m 146.05n 33.75m 156n 33.75m 156.05n 41.25m 166n 41.25m 166.05n 48.75m
 + 176n 48.75m 176.05n 56.25m)
 bsource_p source_p 0 v=0.7+v(level)/2
 bsource_n source_n 0 v=0.7-v(level)/2
 
-.option method=trap reltol=1e-4 klu
 .save v(code) v(level)
 .tran 50p 196n
 
@@ -37,4 +33,3 @@ bsource_n source_n 0 v=0.7-v(level)/2
 .meas tran code13 find v(code) at=175n
 .meas tran code14 find v(code) at=185n
 .meas tran code15 find v(code) at=195n
-.end

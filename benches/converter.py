@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""Conversion benches that trim the part first, as production does: staircase, transfer and trim.
+
+The first ngspice run takes the corner's header at 27 C and 1.2 V and runs the tester procedure
+of benches/tester/tester.sv on that process (and mismatch sample). The second run converts at the
+corner with the two codes it found. Both runs take the same header, so the same seed draws the
+same sample.
+"""
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import figures  # noqa: E402
+
+SEARCH_TEMP = 27
+SEARCH_VDD = 1.2
+OUTER_MV = 52.5
+UNTRIMMED_LSB = 8
+MIDDLE = 16
+PROCEDURE_CONVERSIONS = 46
+
+# a co-simulation that cannot load only warns in ngspice, so its messages count as errors
+COSIM_FAILURE = r"(?im)^\s*error|unable to open input file|mismatched xspice/co-simulator|^tester: "
+
+
+class BenchError(Exception):
+    pass
+
+
+def at_search_conditions(header):
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {SEARCH_TEMP}", header)
+    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={SEARCH_VDD}", text)
+    if temps != 1 or supplies != 1:
+        raise BenchError("the header has no single .temp and .param vdd line")
+    return text
+
+
+def deck(title, header, netlist, body):
+    return "\n".join([title, header, f".include {netlist}", body, ".end", ""])
+
+
+class Search:
+    """One bisection of the tester: a window in mV, the code that marks the upper side, the trim
+    code (a number, or the tester's LANDED, REFERENCE or NEIGHBOUR) and the LSB code (-1 for the
+    one in use)."""
+
+    LANDED, REFERENCE, NEIGHBOUR = -1, -2, -3
+
+    def __init__(self, name, low, high, threshold, trim=LANDED, lsb=-1):
+        if not low < high:
+            raise BenchError(f"window of {name} is empty")
+        self.name, self.low, self.high = name, low, high
+        self.threshold, self.trim, self.lsb = threshold, trim, lsb
+
+    def arguments(self, index):
+        return [f"+low{index}={self.low:.3f}", f"+high{index}={self.high:.3f}",
+                f"+threshold{index}={self.threshold}", f"+trim{index}={self.trim}",
+                f"+lsb{index}={self.lsb}", f"+name{index}_{self.name}"]
+
+
+def conversions(searches, steps, procedure):
+    """Upper bound of the conversions a tester run takes, for the length of the transient."""
+    groups = 1 + len({search.lsb for search in searches})
+    count = 2 + (PROCEDURE_CONVERSIONS if procedure else 0)
+    count += steps * max(2, len(searches)) + 4 * groups
+    return count
+
+
+def tester_body(root, arguments, searches, steps, procedure, cal):
+    for index, search in enumerate(searches):
+        arguments += search.arguments(index)
+    arguments += [f"+searches={len(searches)}", f"+steps={steps}"]
+    quoted = ", ".join(f'"{argument}"' for argument in [f"{root}/build/tester/tester_cosim.vvp"] + arguments)
+    driven, idle = ("source_cal", "source") if cal else ("source", "source_cal")
+    stop = 10 * (conversions(searches, steps, procedure) + 2)
+    return "\n".join([
+        ".include benches/harness.inc",
+        ".include benches/tester.inc",
+        f'.model tester_program d_cosim simulation="ivlng" delay=100p sim_args=[{quoted}]',
+        f"vcal cal 0 {{vdd*{int(cal)}}}",
+        f"b{driven}_p {driven}_p 0 v=0.7+v(level)/2",
+        f"b{driven}_n {driven}_n 0 v=0.7-v(level)/2",
+        f"v{idle}_p {idle}_p 0 0.7",
+        f"v{idle}_n {idle}_n 0 0.7",
+        ".save v(finished) v(level)",
+        ".control",
+        "stop when v(finished) > 0.5",
+        f"tran 50p {stop}n",
+        "quit",
+        ".endc",
+    ])
+
+
+def procedure_body(root, searches=(), steps=5):
+    arguments = ["+procedure=1", f"+outer={OUTER_MV}", "+reads=1", "+settle=1", "+warmup=2"]
+    return tester_body(root, arguments, list(searches), steps, True, cal=True)
+
+
+def stored_body(root, offset_code, lsb_code, searches, steps, cal):
+    arguments = [f"+offset_code={offset_code}", f"+lsb_code={lsb_code}", "+settle=1", "+warmup=2"]
+    return tester_body(root, arguments, list(searches), steps, False, cal=cal)
+
+
+def staircase_body(offset_code, lsb_code):
+    return f".param trim_code={offset_code} lsb_code={lsb_code}\n.include benches/staircase.inc"
+
+
+def run(folder, name, text):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(COSIM_FAILURE, log):
+        raise BenchError(f"{name} failed, see {name}.log")
+    try:
+        return figures.read_values(log)
+    except figures.FigureError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def need(values, name):
+    try:
+        return figures.need(values, name)
+    except figures.FigureError:
+        raise BenchError(f"{name} was not found in the run, so its search was not bracketed or did "
+                         "not finish") from None
+
+
+def codes_of(values):
+    if "tester_conversions" not in values:
+        raise BenchError("the tester did not finish")
+    offset_code, lsb_code = need(values, "offset_code"), need(values, "lsb_code")
+    if offset_code != int(offset_code) or not 0 <= offset_code <= 31:
+        raise BenchError(f"offset code {offset_code} is no trim code")
+    if lsb_code != int(lsb_code) or not 0 <= lsb_code <= 15:
+        raise BenchError(f"lsb code {lsb_code} is no trim code")
+    return int(offset_code), int(lsb_code)
+
+
+def step_and_error(offset_landed, offset_other, code, other):
+    """Trim step in mV per code, and the distance of the landed code from the least offset.
+
+    Higher codes load line P and move the transition up, so the offset at code + j is taken as
+    offset + j step. Where the other code shows no positive step (a dead trim code), only the two
+    measured codes are compared.
+    """
+    step = (offset_other - offset_landed) / (other - code)
+    if step <= 0:
+        return step, 0 if abs(offset_landed) <= abs(offset_other) else 1
+    return step, abs(round(-offset_landed / step))
+
+
+class Context:
+    def __init__(self):
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.root = os.getcwd()
+        with open(os.environ["SIGNOFF_HEADER"]) as handle:
+            self.header = handle.read()
+        self.netlist = os.environ["SIGNOFF_NETLIST"]
+        self.search_header = at_search_conditions(self.header)
+
+    def at_search(self, name, body):
+        return run(self.folder, name, deck(f"necstep {name}", self.search_header, self.netlist, body))
+
+    def at_corner(self, name, body):
+        return run(self.folder, name, deck(f"necstep {name}", self.header, self.netlist, body))
+
+
+def staircase(context):
+    offset_code, lsb_code = codes_of(context.at_search("procedure", procedure_body(context.root)))
+    values = context.at_corner("staircase", staircase_body(offset_code, lsb_code))
+    figures_out = figures.staircase(values)
+    figures_out.update(offset_code=offset_code, lsb_code=lsb_code)
+    return figures_out
+
+
+# outer transitions at the corner: trimmed within about 10 %, untrimmed within about 30 %
+TRIMMED_WINDOW_MV = 8.0
+UNTRIMMED_WINDOW_MV = 18.0
+TRANSFER_STEPS = 6
+
+
+def transfer(context):
+    offset_code, lsb_code = codes_of(context.at_search("procedure", procedure_body(context.root)))
+    searches = [
+        Search("first_mv", -OUTER_MV - TRIMMED_WINDOW_MV, -OUTER_MV + TRIMMED_WINDOW_MV, 1),
+        Search("last_mv", OUTER_MV - TRIMMED_WINDOW_MV, OUTER_MV + TRIMMED_WINDOW_MV, 15),
+        Search("untrimmed_first_mv", -OUTER_MV - UNTRIMMED_WINDOW_MV, -OUTER_MV + UNTRIMMED_WINDOW_MV, 1,
+               lsb=UNTRIMMED_LSB),
+        Search("untrimmed_last_mv", OUTER_MV - UNTRIMMED_WINDOW_MV, OUTER_MV + UNTRIMMED_WINDOW_MV, 15,
+               lsb=UNTRIMMED_LSB),
+    ]
+    values = context.at_corner("transfer", stored_body(context.root, offset_code, lsb_code, searches,
+                                                       TRANSFER_STEPS, cal=False))
+    trimmed = figures.transfer({"first_mv": need(values, "first_mv"), "last_mv": need(values, "last_mv")})
+    untrimmed = figures.transfer({"first_mv": need(values, "untrimmed_first_mv"),
+                                  "last_mv": need(values, "untrimmed_last_mv")})
+    result = dict(trimmed)
+    result.update(untrimmed_lsb_mv=untrimmed["lsb_mv"], offset_code=offset_code, lsb_code=lsb_code)
+    return result
+
+
+HOME_WINDOW_MV = 6.0
+CORNER_WINDOW_MV = 8.0
+TRIM_STEPS = 5
+
+
+def trim(context):
+    home = context.at_search("procedure", procedure_body(context.root, [
+        Search("landed_mv", -HOME_WINDOW_MV, HOME_WINDOW_MV, 8, trim=Search.LANDED),
+        Search("neighbour_mv", -HOME_WINDOW_MV, HOME_WINDOW_MV, 8, trim=Search.NEIGHBOUR),
+    ], TRIM_STEPS))
+    offset_code, lsb_code = codes_of(home)
+    neighbour = offset_code + 1 if offset_code < 31 else offset_code - 1
+    landed_home = need(home, "landed_mv")
+    step_home, error = step_and_error(landed_home, need(home, "neighbour_mv"), offset_code, neighbour)
+
+    # The code-16 window is centred where the measured step puts it, and widens with the distance
+    # because the step is taken between two neighbours only.
+    reference = MIDDLE if offset_code != MIDDLE else neighbour
+    distance = reference - offset_code
+    predicted = landed_home + distance * max(step_home, 0.0)
+    widen = CORNER_WINDOW_MV + 0.3 * abs(distance) * max(step_home, 1.0)
+    corner = context.at_corner("offsets", stored_body(context.root, offset_code, lsb_code, [
+        Search("landed_mv", landed_home - CORNER_WINDOW_MV, landed_home + CORNER_WINDOW_MV, 8),
+        Search("reference_mv", predicted - widen, predicted + widen, 8, trim=reference),
+    ], TRIM_STEPS + 1, cal=True))
+    landed = need(corner, "landed_mv")
+    result = {
+        "offset_code": offset_code,
+        "lsb_code": lsb_code,
+        "offset_mv": landed,
+        "search_error_codes": error,
+        "step_search_conditions_mv": step_home,
+        "offset_search_conditions_mv": landed_home,
+    }
+    if "reference_mv" in corner:
+        step_corner, _ = step_and_error(landed, corner["reference_mv"], offset_code, reference)
+        result["step_mv"] = step_corner
+        result["offset_before_mv"] = corner["reference_mv"] if reference == MIDDLE else landed
+    else:
+        print(f"converter.py: the code-{reference} search at the corner was not bracketed, so "
+              "offset_before_mv and step_mv are not measured", file=sys.stderr)
+    return result
+
+
+BENCHES = {"staircase": staircase, "transfer": transfer, "trim": trim}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: converter.py {" + "|".join(BENCHES) + "}", file=sys.stderr)
+        return 2
+    try:
+        result = BENCHES[argv[1]](Context())
+    except (BenchError, figures.FigureError, OSError, KeyError) as error:
+        print(f"converter.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

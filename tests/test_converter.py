@@ -1,0 +1,113 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import converter  # noqa: E402
+
+HEADER = """* ss_cold sample 2
+.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.option seed=2
+.temp -40
+.param vdd=1.08
+"""
+
+
+def test_search_conditions_keep_sample():
+    text = converter.at_search_conditions(HEADER)
+    assert ".temp 27" in text and ".param vdd=1.2" in text
+    assert ".option seed=2" in text and "mos_ss_mismatch" in text
+    assert "-40" not in text and "1.08" not in text
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(converter.BenchError):
+        converter.at_search_conditions(HEADER.replace(".temp -40\n", ""))
+
+
+def test_codes_of_finished_run():
+    values = {"offset_code": 21.0, "lsb_code": 9.0, "tester_conversions": 44.0}
+    assert converter.codes_of(values) == (21, 9)
+
+
+@pytest.mark.parametrize("values", [
+    {"offset_code": 21.0, "lsb_code": 9.0},
+    {"offset_code": 21.5, "lsb_code": 9.0, "tester_conversions": 44.0},
+    {"offset_code": 32.0, "lsb_code": 9.0, "tester_conversions": 44.0},
+    {"offset_code": 3.0, "lsb_code": 16.0, "tester_conversions": 44.0},
+    {"lsb_code": 9.0, "tester_conversions": 44.0},
+])
+def test_unfinished_or_garbled_codes_fail(values):
+    with pytest.raises(converter.BenchError):
+        converter.codes_of(values)
+
+
+@pytest.mark.parametrize("offset, error", [(-0.5, 0), (0.7, 0), (2.0, 1), (-2.0, 1), (3.1, 2)])
+def test_step_and_error_known(offset, error):
+    step, found = converter.step_and_error(offset, offset + 1.5, 20, 21)
+    assert step == pytest.approx(1.5)
+    assert found == error
+
+
+def test_step_from_lower_neighbour():
+    step, found = converter.step_and_error(2.0, 2.0 - 1.5, 31, 30)
+    assert step == pytest.approx(1.5)
+    assert found == 1
+
+
+@pytest.mark.parametrize("landed, neighbour, error", [(-0.1, -0.1, 0), (0.6, -0.2, 1), (-0.5, -0.6, 0)])
+def test_dead_or_reversed_step_compares_the_two_codes(landed, neighbour, error):
+    step, found = converter.step_and_error(landed, neighbour, 20, 21)
+    assert step <= 0
+    assert found == error
+
+
+def test_need_reports_a_missing_search():
+    values = converter.figures.read_values("landed_mv = -1.25\ntester_conversions = 18\n")
+    assert converter.need(values, "landed_mv") == -1.25
+    with pytest.raises(converter.BenchError):
+        converter.need(values, "neighbour_mv")
+
+
+def test_tester_body_lists_every_search():
+    searches = [converter.Search("a_mv", -6, 6, 8), converter.Search("b_mv", -6, 6, 8, trim=18),
+                converter.Search("c_mv", -20.5, -4.5, 8, trim=16, lsb=8)]
+    body = converter.stored_body("/root", 17, 11, searches, 5, cal=True)
+    assert '"+searches=3"' in body and '"+trim1=18"' in body and '"+low2=-20.500"' in body
+    assert '"+high2=-4.500"' in body and '"+lsb2=8"' in body and '"+offset_code=17"' in body
+    assert '"/root/build/tester/tester_cosim.vvp"' in body
+    assert "vcal cal 0 {vdd*1}" in body and "bsource_cal_p" in body and "vsource_p source_p 0 0.7" in body
+    assert "stop when v(finished)" in body
+
+
+def test_signal_inputs_when_cal_is_low():
+    body = converter.stored_body("/root", 16, 8, [converter.Search("a_mv", -6, 6, 8)], 5, cal=False)
+    assert "vcal cal 0 {vdd*0}" in body and "bsource_p source_p" in body and "vsource_cal_p" in body
+
+
+def test_transient_covers_the_procedure_and_searches():
+    searches = [converter.Search("a_mv", -6, 6, 8), converter.Search("b_mv", -6, 6, 8, lsb=8)]
+    assert converter.conversions(searches, 5, True) >= 45 + 2 * 5 + 2
+    assert converter.conversions([], 5, False) >= 2
+
+
+def test_empty_window_fails():
+    with pytest.raises(converter.BenchError):
+        converter.Search("a_mv", 3, 3, 8)
+
+
+@pytest.mark.parametrize("line", [
+    "$root/build/logic/necstep.vvp: Unable to open input file.",
+    "Instance: atester   Message: Warning: mismatched XSPICE/co-simulator input counts: 19/0.",
+    "tester: more than 512 conversions",
+    "Error: unknown subckt: x1 a b nokit_inv",
+])
+def test_cosim_and_spice_failures_are_caught(line):
+    assert converter.re.search(converter.COSIM_FAILURE, "Circuit: trim search\n" + line + "\n")
+
+
+def test_clean_log_passes():
+    assert not converter.re.search(converter.COSIM_FAILURE, "Circuit: procedure\noffset_code = 17\n")
