@@ -13,6 +13,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import figures  # noqa: E402
@@ -50,7 +51,17 @@ def at_crossing(deck, process, vdd, temp, passives):
     return deck
 
 
+def post_command(bench):
+    with open(CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    for entry in config.get("bench", []):
+        if entry.get("name") == bench:
+            return entry.get("post")
+    raise CrossError(f"no bench {bench} in {CONFIG}")
+
+
 def run_bench(out, bench):
+    post = post_command(bench)
     typical = os.path.join(out, "typical", bench)
     subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--out", typical], check=True,
                    stdout=subprocess.DEVNULL)
@@ -69,8 +80,14 @@ def run_bench(out, bench):
         log = result.stdout + result.stderr
         with open(os.path.join(folder, "run.log"), "w") as handle:
             handle.write(log)
-        values = figures.read_values(log) if result.returncode == 0 else {}
-        failed = result.returncode != 0 or re.search(r"(?im)^\s*error", log) or not values
+        failed = result.returncode != 0 or re.search(r"(?im)^\s*error", log)
+        if post and not failed:
+            after = subprocess.run(post.split(), capture_output=True, text=True,
+                                   env=dict(os.environ, SIGNOFF_DIR=folder))
+            failed = after.returncode != 0
+            log += after.stdout
+        values = {} if failed else figures.read_values(log)
+        failed = failed or not values
         rows.append((name, bench, "failed" if failed else "", values))
     return rows
 

@@ -77,3 +77,33 @@ Fix: each search runs as a bisection inside one transient, with the tester model
 ## Plus-arguments read as parameters
 
 ngspice evaluated `"+name0=first_mv"` in a `sim_args` list as a parameter expression and stopped on the undefined name. Plus-arguments that carry names are written without the equals sign (`+name0_first_mv`).
+
+## LSB trim ratios set by device width
+
+The first LSB trim scaled I_R with PMOS outputs of binary widths, and the steps came out uneven. In the kit's model the PMOS current per micrometre of width falls from 0.35 to 0.24 uA/um between 0.3 um and 17.6 um at the same gate voltage.
+
+Fix: every ratio in the I_R output is a count of one 1 um by 2 um finger.
+
+## LSB trim settled too slowly
+
+Trim fingers that were switched off into vss moved their drains by 0.4 V, which kicked the reference's gate node through the gate-drain capacitance, so a large code change took 63 to 79 ns to settle against the 20 ns the tester allows. NMOS steering switches then failed at ss_cold, where their gate-source voltage of about 0.6 V could not pass the top bit (a step of -3.8 %). A dump node biased from the reference's gate still swung 74 mV and left a 0.2 % tail over 80 ns, and the output cascode's bias added a 22 ns tail at ff_hot.
+
+Fix: each finger is steered by PMOS switches between vbn_r and a dump node held near the vbn_r level from vbp_g, and the cascode bias carries 0.2 pF. A code change now settles within 8 to 12 ns at every corner.
+
+## I_R followed the supply by 1 %
+
+The output PMOS saw a varying source-drain voltage while the mirror diode's was fixed, so I_R moved by 1 % between 1.08 and 1.32 V. A narrower copy for vbp_r moved by a further 10 % against vbn_r over the corners.
+
+Fix: the output is cascoded from a supply-referenced bias (0.48 % over the supply range at tt), and vbp_r is made by an identical copy of the vbn_r diode into a half-unit PMOS diode.
+
+## Reference amplifier needed a large compensation capacitor
+
+A PMOS driving the rppd resistor from an error amplifier has a gain of about 8 at the resistor node, and would have needed 5 to 10 pF of compensation for 45 degrees of margin.
+
+Fix: the I_R core drives the resistor from an NMOS source follower (xrf), whose loop needs 0.2 pF at one node and has 95 to 103 degrees of margin.
+
+## Start-up measured from the 90 % point of the ramp
+
+The first start-up figure counted the settling from the moment the supply reached 90 % of its final value. I_M = V_M / R follows the supply by design (it sets T_off with the replica threshold), so with a 100 us ramp it could not settle before the ramp ended 10 us later, whatever the bias did.
+
+Fix: the start-up figure now counts from the end of the ramp, when the supply reaches its final value, which is what the row's "after the supply ramp" means. With the rebuilt bias every current settles within 0.5 us of the 1 us ramp and before the end of the 100 us ramp.
