@@ -94,7 +94,7 @@ def tester_body(root, arguments, searches, steps, procedure, cal):
 
 
 def procedure_body(root, searches=(), steps=5):
-    arguments = ["+procedure=1", f"+outer={OUTER_MV}", "+reads=1", "+settle=1", "+warmup=2"]
+    arguments = ["+procedure=1", f"+outer={OUTER_MV}", "+reads=1", "+settle=0", "+warmup=2"]
     return tester_body(root, arguments, list(searches), steps, True, cal=True)
 
 
@@ -205,16 +205,17 @@ def transfer(context):
     return result
 
 
-HOME_WINDOW_MV = 6.0
+HOME_WINDOW_MV = 5.0
 CORNER_WINDOW_MV = 8.0
-TRIM_STEPS = 5
+HOME_STEPS = 4
+CORNER_STEPS = 5
 
 
 def trim(context):
     home = context.at_search("procedure", procedure_body(context.root, [
         Search("landed_mv", -HOME_WINDOW_MV, HOME_WINDOW_MV, 8, trim=Search.LANDED),
         Search("neighbour_mv", -HOME_WINDOW_MV, HOME_WINDOW_MV, 8, trim=Search.NEIGHBOUR),
-    ], TRIM_STEPS))
+    ], HOME_STEPS))
     offset_code, lsb_code = codes_of(home)
     neighbour = offset_code + 1 if offset_code < 31 else offset_code - 1
     landed_home = need(home, "landed_mv")
@@ -229,7 +230,7 @@ def trim(context):
     corner = context.at_corner("offsets", stored_body(context.root, offset_code, lsb_code, [
         Search("landed_mv", landed_home - CORNER_WINDOW_MV, landed_home + CORNER_WINDOW_MV, 8),
         Search("reference_mv", predicted - widen, predicted + widen, 8, trim=reference),
-    ], TRIM_STEPS + 1, cal=True))
+    ], CORNER_STEPS, cal=True))
     landed = need(corner, "landed_mv")
     result = {
         "offset_code": offset_code,

@@ -7,7 +7,7 @@ necstep input-referred noise estimate from .noise of the delay pair and the latc
 * modulated part of the line delay (141 ps) and the latch window t_off (174 ps). K = 0.816 ps/mV.
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias vdd vss vdd vbn_m vbp_m vbn_g vbp_g bias
+xbias vdd vss vdd vdd vss vss vss vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
 
 * input at mid-scale through noiseless 1 kOhm sources, so only the macro's own noise is counted
 vin_noise level 0 dc 0 ac 1
@@ -20,7 +20,7 @@ xmux vdd vss vin_p vin_n vin_p vin_n vss inp inn cal_mux
 * delay pair launched, its starved nodes held at the buffer's switching point
 vgo go 0 {vdd}
 vrst rst 0 0
-xlines vdd vss inp inn go rst vbn_m vbp_m vbn_g vbp_g vdd vss vss vss vss outp outn delay_pair
+xlines vdd vss inp inn go rst vbn_r vbp_r vdd vss vss vss vss outp outn delay_pair
 vhold_p xlines.mp 0 {vswitch}
 vhold_n xlines.mn 0 {vswitch}
 hlines_p lines_p 0 vhold_p 1

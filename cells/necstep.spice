@@ -5,13 +5,12 @@
 
 xbias vdd vss en l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
 xmux vdd vss vin_p vin_n vcal_p vcal_n cal inp inn cal_mux
-xclock vdd vss clk start stop vbn_r vbp_r go rst tmo clkgen
+xclock vdd vss clk vbn_m vbp_m go rst tmo clkgen
 xcore vdd vss inp inn go rst vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g t4 t3 t2 t1 t0 start stop ovp ovn core
-xtdc vdd vss start stop tmo rst vbn_r vbp_r q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
+xtdc vdd vss start stop tmo rst vbn_m vbp_m q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 tdc
 
 * bias rails run across the macro
 xwbn_r vbn_r vss cparasitic c=20f
-xwbp_r vbp_r vss cparasitic c=20f
 xwbn_m vbn_m vss cparasitic c=20f
 xwbp_m vbp_m vss cparasitic c=20f
 xwbn_g vbn_g vss cparasitic c=10f

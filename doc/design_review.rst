@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through it and reported only faults that they could show. R1 to R11 are the findings of
-the first review, and S1 to S4 the cases of a second reading of the plan. Each row gives the
-failing case, its severity, the fix or the reason for none, the bench or run that covers it and
-its result on the schematic today. Results name the ``signoff sim`` run that made them.
+the first review, and S1 to S4 the cases of a second reading of the plan. R12 to R24 come from
+reading the first cut's netlists and waveforms at five corners, from a reviewer who read the
+revised plan, and from reading the first cut's bias against the specification's check. Each row
+gives the failing case, its severity, the fix or the reason for none, the bench or run that
+covers it and its result on the schematic today. Results name the run that made them; figures
+of the sign-off run are in ``README.md``.
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +94,112 @@ its result on the schematic today. Results name the ``signoff sim`` run that mad
      - Lines at about 40 uA, noise printed beside the trim step.
      - ``noise``
      - Open. Estimated at 1.54 mV rms at tt and 1.24 to 2.18 mV over the corners (``noise``), over the 1 mV budget, mostly from the delay pair.
+   * - R12
+     - The lines' current came from the constant-gm current, so the LSB's voltage scale I0 Rs
+       went as 1 / (mu Cox R) and K spread from 0.35 to 1.93 ps/mV over the corners.
+     - high
+     - I0 is a copy of I_R = V_R / R, with V_R supply-independent and a temperature coefficient
+       that holds I0 Rs_eff flat.
+     - ``tracking_bias``, ``ta``, ``transfer`` at every corner
+     - Built. ``bias`` makes I_R from the gate-source voltage of one device across rppd (V_R
+       -0.17 %/K at tt, 0.5 % over the supply range), and the delay pair's tails and floors
+       now take I_R. K and the LSB at each corner are in ``README.md``; the LSB row is still
+       open.
+   * - R13
+     - The TDC stage was a gate delay: 20 % more current shortened it by 3 %, so t_inv followed
+       no current and no ratio.
+     - high
+     - One starved cell for the TDC stages and the lines' modulated stages, with a delay
+       elasticity of at least 0.85.
+     - the rebuilt TDC's ``tracking_cell`` run
+     - Open. The rebuilt stage reached an elasticity of 0.40 to 0.51 only, and the rebuilt
+       chain did not convert at tt, so the first cut's TDC stays (``doc/failures.md``).
+   * - R14
+     - The latches' time constant did not follow T_off, and their reset left 136 mV of the last
+       decision at ss_cold.
+     - high
+     - Regenerative g_m from copies of the bias device, a reset within 1 mV of the replica at
+       every corner.
+     - the rebuilt amplifier's ``tracking_core`` run, ``ta``
+     - Open in the converter. The rebuilt amplifier (latches on I_M, T_off as a difference of
+       two stages) gave chord gains of 6.82 to 9.10 and a reset residue of at most 0.18 mV at
+       every corner, but it was not taken into the converter with the rebuilt chain.
+   * - R15
+     - No MOS reference holds 7.5 mV over process: V_R moves about ±10 % between ss and ff.
+     - high
+     - A 4-bit LSB trim of I_R set once at 27 C and 1.2 V, and an LSB search in the tester
+       procedure.
+     - ``tracking_bias``, ``transfer``
+     - Built. The trim steps by 1.48 to 1.58 % a code over -12 to +10.5 %, monotonic at every
+       corner, settling within 12 ns (``tracking_bias``). V_R measured +14.5 % at ss and
+       -13.9 % at ff against tt at 27 C, more than the trim covers on V_R alone.
+   * - R16
+     - The corner staircase used a trim code found on the typical circuit.
+     - medium
+     - Every conversion bench runs the tester procedure at 27 C and 1.2 V on the corner's
+       process, then converts at the corner with the codes found.
+     - ``staircase``, ``transfer``, ``trim``
+     - Built (``benches/converter.py``). The codes found are printed by each bench.
+   * - R17
+     - The offset trim was not monotonic: bit 0 added no visible step at code 16.
+     - high
+     - Every step between 0.75 and 2.25 mV at 27 C and 1.2 V.
+     - ``trim`` (``step_mv``)
+     - Open in the converter. The rebuilt delay pair's 31 identical units gave steps of 1.36
+       to 1.97 mV at every code, but the first cut's trim load ships.
+   * - R18
+     - The sign-off took 36,000 to 50,000 CPU seconds and would not fit a 2-core machine.
+     - high
+     - A budget of 12,000 CPU seconds, fewer conversions a run, solver settings checked once.
+     - CI's time per bench
+     - Open. A conversion still costs 12 to 16 CPU seconds; the bench times of the sign-off run
+       are in ``README.md``.
+   * - R19
+     - Plain gate delay does not cancel, so the LSB goes as 1 + t_g / t_s, which drifts with
+       temperature at ss.
+     - high
+     - T_off as a difference of two identical stages, a TDC stage with the smallest plain share.
+     - the rebuilt blocks' ``tracking_cell`` and ``tracking_core`` runs
+     - Open. The rebuilt stage's LSB factor was 1.87 to 2.39, a drift of -7 to +15 % from
+       27 C and 1.2 V (``doc/failures.md``).
+   * - R20
+     - 2 / g_m is a third of Rs_eff and rises with absolute temperature.
+     - high
+     - V_R with the temperature coefficient that holds I0 Rs_eff flat, about -0.17 %/K.
+     - ``tracking_bias``, ``transfer``
+     - Built in ``bias``: -0.17 %/K at tt, -0.14 %/K at ss and -0.21 %/K at ff.
+   * - R21
+     - The plan's own conversion counts came to about 35,000 CPU seconds.
+     - high
+     - Two cycles an offset bit, offsets by short bisections, counts fixed from the measured
+       cost of a conversion.
+     - CI's time per bench
+     - Partly done. The offset search takes two cycles a bit and the procedure 37 to 41
+       conversions; the sum is still above the budget (``README.md``).
+   * - R22
+     - The LSB search was biased and moved the offset.
+     - medium
+     - Each bit reads both ends n times and is cleared when the mean span is below 14; the
+       offset search runs again at the final LSB code.
+     - ``tests/test_tester.py``; the model with noise (not built yet)
+     - Built in ``benches/tester/tester.sv`` and checked on a converter stand-in. The check with
+       noise on the model is not built yet.
+   * - R23
+     - In ``wide`` mode the timeout came before the stop.
+     - medium
+     - The timeout starts from the amplifier's first output and fires about 17 stage delays
+       later on I_R, with a backstop from the clock.
+     - ``stretch`` (not built yet)
+     - Open. The rebuilt clock generator did this (16.5 to 24.3 stage delays), but the first
+       cut's timeout ships.
+   * - R24
+     - No row showed the bias's feedback loops stable.
+     - medium
+     - A locked row ``bias_stability``, each loop broken at its own node with the others
+       closed.
+     - ``stability`` at every corner
+     - Met. Least margin 54 to 78 degrees over the corners; the constant-gm loop's gain stays
+       6 dB below unity.
    * - S1
      - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
        a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.

@@ -107,3 +107,37 @@ Fix: the I_R core drives the resistor from an NMOS source follower (xrf), whose 
 The first start-up figure counted the settling from the moment the supply reached 90 % of its final value. I_M = V_M / R follows the supply by design (it sets T_off with the replica threshold), so with a 100 us ramp it could not settle before the ramp ended 10 us later, whatever the bias did.
 
 Fix: the start-up figure now counts from the end of the ramp, when the supply reaches its final value, which is what the row's "after the supply ramp" means. With the rebuilt bias every current settles within 0.5 us of the 1 us ramp and before the end of the 100 us ramp.
+
+## Rebuilt chain: starved stage still half plain delay
+
+The rebuilt TDC stage was one starved cell (a 2.5 um NMOS switch and a 1.5 um PMOS precharge) on 80 uA of I_R, loaded by one detector inverter. In the `tracking_cell` bench of that design it measured t_inv = 132 ps at tt (105 to 174 ps over the corners), with a plain part t_g of 48 to 98 ps against a slewing part t_s of 48 to 75 ps. The elasticity was 0.40 to 0.51 against the 0.85 aimed at, and the LSB factor 1 + t_g / t_s moved by -7 to +15 % from its value at 27 C and 1.2 V, against a budget of ±1 %. The plain part is one loaded inverter delay: the detector's output edge is slow, so the next switch turns on slowly. Stage sweeps reached an elasticity of 0.6 to 0.65 only at 150 to 200 ps a stage, and faster stages were worse. An alternating NMOS and PMOS chain in which each stage steers a constant current and is detected against a DC reference reached 0.91 to 0.95 at every corner with 3 to 4 % drift, but at about 300 ps and 10 to 12 devices an LSB.
+
+Fix: none in this release. The plain share of an inverter-chain stage is the limit named in R19, and the options left (the steered-current chain, a Vernier chain, or a slower converter) change the architecture.
+
+## Rebuilt chain: lines out of headroom at the slow corners
+
+In the rebuilt delay pair each line was the starved cell at 80 uA with its nsrc on the input pair's drain. The switch's gate is at vdd, so the drain sits one gate-source drop below it, about 0.32 V at ss_cold, while the pair's source sits at 0.7 V less its own gate-source voltage, about 0.25 V. The input pair was left with 54 mV of drain-source voltage and worked in triode. K measured 1.32 ps/mV at tt (t_inv / 60 mV asks 1.27) but 0.49 to 0.61 at the ss corners and 1.66 to 1.95 at the ff corners, against 0.91 to 1.84 for t_inv / 60 mV, so the LSB that these figures predict ran from 1.5 to 28 mV. A narrower pair (15 um) helped only partly.
+
+Fix: none in this release. The input transistor can itself discharge the line's node, which keeps it saturated until the detector trips, at the cost of a line stage that is no longer the TDC's cell.
+
+## Rebuilt chain: latch on the constant-gm current
+
+With the regenerative pair on I_G the chord gain ran from 5.8 at ff_hot to 10.1 at ss_cold. The rising latch node is charged only by its load current for most of the decision, so the latch slews at I / C rather than growing at g_m / C, and its pace follows I_G, which halves at ss_cold.
+
+Fix: the rebuilt latch took its loads and pair bias from I_M, like the T_off stages, and its chord gains then ran from 6.82 to 9.10 over the corners. A one-sided separating current dragged the common mode down and doubled tau, so the separation was made push-pull. A wide NMOS short across the latch nodes brought the reset residue at ss_cold from 1.1 to 1.5 mV down to 0.04 mV.
+
+## Rebuilt chain: plain delay left in T_off
+
+The first rebuilt T_off stage switched its current source at the drain, and the source's drain charge was shared onto the stage node, so the direct stage crossed V_M by charge sharing alone and T_off grew 78 % from tt to ss_cold against about 19 % in R C. Switching at the PMOS source instead kicked vbp_m through the large gate and moved the I_R copy by about 10 %.
+
+Fix: each T_off stage drains its current to vss until its edge and gates it onto the node with a transmission gate. T_off then grew 50 % from tt to ss_cold, still more than R C.
+
+## Rebuilt chain did not convert at tt
+
+With the rebuilt bias, delay pair, amplifier and TDC connected, the procedure at tt landed on offset code 6 and LSB code 11, and the 16-level staircase read 2, 3, 4, 5, 6, 6, 6, 7, 9, 9, 10, 11, 13, 14, 15, 15: ten codes wrong and four missing, where the first cut had every code exact. The TDC's t_inv (132 ps) was about twice the 76 ps for which the delay pair's K and the amplifier's T_off had been sized, the staircase took 970 s for 59 conversions (16 s each), and the offset search found a systematic offset of about -15 mV.
+
+Fix: this release converts with the first cut's delay pair, amplifier, TDC and clock generator, and takes only the rebuilt bias. The delay pair's tail and floor currents now come from I_R, so that the LSB trim acts on K. The rebuilt blocks are kept in the repository's history with their benches.
+
+## Faster solver settings moved the amplifier
+
+With the logic in `d_cosim` ngspice sets trtol to 1. On the ta bench at tt with the rebuilt blocks, xtrtol = 7 cut the Newton iterations from 51,300 to 29,500 but moved the amplifier's output for its smallest input by 4 % and the chord gain of a symmetric pair by 8 %, and xtrtol = 3 moved them by 10 % and 7 %. A maximum step of 200 ps in place of 50 ps saved nothing (50,700 iterations). The conversion benches keep trtol at 1 and the 50 ps step.
