@@ -68,7 +68,7 @@ def conversions(searches, steps, procedure):
     return count
 
 
-def tester_body(root, arguments, searches, steps, procedure, cal):
+def tester_body(root, arguments, searches, steps, procedure, cal, saves=(), after=()):
     for index, search in enumerate(searches):
         arguments += search.arguments(index)
     arguments += [f"+searches={len(searches)}", f"+steps={steps}"]
@@ -84,10 +84,11 @@ def tester_body(root, arguments, searches, steps, procedure, cal):
         f"b{driven}_n {driven}_n 0 v=0.7-v(level)/2",
         f"v{idle}_p {idle}_p 0 0.7",
         f"v{idle}_n {idle}_n 0 0.7",
-        ".save v(finished) v(level)",
+        ".save " + " ".join(["v(finished)", "v(level)", *saves]),
         ".control",
         "stop when v(finished) > 0.5",
         f"tran 50p {stop}n",
+        *after,
         "quit",
         ".endc",
     ])
@@ -98,9 +99,16 @@ def procedure_body(root, searches=(), steps=5):
     return tester_body(root, arguments, list(searches), steps, True, cal=True)
 
 
-def stored_body(root, offset_code, lsb_code, searches, steps, cal):
+def stored_body(root, offset_code, lsb_code, searches, steps, cal, saves=(), after=()):
     arguments = [f"+offset_code={offset_code}", f"+lsb_code={lsb_code}", "+settle=1", "+warmup=2"]
-    return tester_body(root, arguments, list(searches), steps, False, cal=cal)
+    return tester_body(root, arguments, list(searches), steps, False, cal=cal, saves=saves, after=after)
+
+
+# stage delay of the chain, over ten stages of the first conversion
+T_INV_SAVES = ("v(xdut.xtdc.tap3)", "v(xdut.xtdc.tap13)")
+T_INV_AFTER = ("meas tran tap_span trig v(xdut.xtdc.tap3) val=0.5 cross=1 targ v(xdut.xtdc.tap13) val=0.5 cross=1",
+               "let t_inv_ps = tap_span / 10 * 1e12",
+               'echo "t_inv_ps = $&t_inv_ps"')
 
 
 def staircase_body(offset_code, lsb_code):
@@ -196,12 +204,14 @@ def transfer(context):
                lsb=UNTRIMMED_LSB),
     ]
     values = context.at_corner("transfer", stored_body(context.root, offset_code, lsb_code, searches,
-                                                       TRANSFER_STEPS, cal=False))
+                                                       TRANSFER_STEPS, cal=False, saves=T_INV_SAVES,
+                                                       after=T_INV_AFTER))
     trimmed = figures.transfer({"first_mv": need(values, "first_mv"), "last_mv": need(values, "last_mv")})
     untrimmed = figures.transfer({"first_mv": need(values, "untrimmed_first_mv"),
                                   "last_mv": need(values, "untrimmed_last_mv")})
     result = dict(trimmed)
-    result.update(untrimmed_lsb_mv=untrimmed["lsb_mv"], offset_code=offset_code, lsb_code=lsb_code)
+    result.update(untrimmed_lsb_mv=untrimmed["lsb_mv"], offset_code=offset_code, lsb_code=lsb_code,
+                  t_inv_ps=need(values, "t_inv_ps"))
     return result
 
 
