@@ -272,8 +272,7 @@ def main(argv):
     except (BenchError, figures.FigureError, OSError, KeyError) as error:
         print(f"converter.py: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    figures.print_figures(result)
     return 0
 
 

@@ -195,6 +195,11 @@ BENCHES = {"ta": ta, "overrange": overrange, "step": step}
 FOLDER_BENCHES = {"startup": startup}
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv):
     names = list(BENCHES) + list(FOLDER_BENCHES)
     if len(argv) not in (2, 3) or argv[1] not in names:
@@ -211,8 +216,7 @@ def main(argv):
     except (OSError, FigureError) as error:
         print(f"figures.py: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -131,6 +131,15 @@ module tester (
     return UNIT_MV * $rtoi((low[index] + high[index]) / 2.0 / UNIT_MV);
   endfunction
 
+  // a code at or above the threshold puts the transition at or below the level
+  task automatic take_result(int index, int conversion);
+    wait_for(conversion);
+    if (result_of(conversion) >= threshold[index])
+      high[index] = middle(index);
+    else
+      low[index] = middle(index);
+  endtask
+
   // Searches that share one LSB code are interleaved round robin, so each step's result is
   // back before the same search needs it. A lone search alternates with an idle conversion.
   task automatic bisect_group(int first, int last, int settle);
@@ -154,13 +163,8 @@ module tester (
         following = (slot + 1) % slots;
         trim_value <= 5'(trim_of[following < count ? first + following : first]);
         if (slot < count) begin
-          if (step > 0) begin
-            wait_for(pending[slot]);
-            if (result_of(pending[slot]) >= threshold[index])
-              high[index] = middle(index);
-            else
-              low[index] = middle(index);
-          end
+          if (step > 0)
+            take_result(index, pending[slot]);
           pending[slot] = next_conversion();
           level <= as_level(middle(index));
         end else begin
@@ -171,15 +175,8 @@ module tester (
     end
 
     trim_load <= 1'b0;
-    for (int slot = 0; slot < count; slot++) begin
-      int index;
-      index = first + slot;
-      wait_for(pending[slot]);
-      if (result_of(pending[slot]) >= threshold[index])
-        high[index] = middle(index);
-      else
-        low[index] = middle(index);
-    end
+    for (int slot = 0; slot < count; slot++)
+      take_result(first + slot, pending[slot]);
   endtask
 
   task automatic report_searches();
