@@ -207,7 +207,9 @@ of the sign-off run are in ``README.md``.
      - Starve the lines and the TDC from a voltage that does not follow the supply, keep V_M / R
        for T_off, and budget the whole LSB error within ±7 %.
      - ``staircase``, ``transfer`` at every corner
-     - Open and listed in ``signoff/pending``. The starved stages still run on V_M / R, and the LSB spreads far more than ±10 % today.
+     - Open and listed in ``signoff/pending``. The lines now run on I_R, which moves 0.5 % over
+       the supply range, but the first cut's TDC and timeout still run on V_M / R, and the LSB
+       leaves the ±15 % band at ss_hot, ss_cold and ff_hot (``staircase``, ``transfer``).
    * - S2
      - The latches' voltage offset shifts their timing by Vos tau g_m / I, about 3.4 ps at the
        amplifier input, so the offset sigma nears 10 mV against a ±23 mV trim range.
@@ -215,7 +217,10 @@ of the sign-off run are in ``README.md``.
      - Separate the latch outputs during T_off with a current several times the regenerative
        pair's bias, and budget the latch offset through C_L / I.
      - ``trim`` with mismatch
-     - Open. The latch common mode is now reset to a replica each conversion. Before trim, single tt samples measured -31 mV (seed 3) and +11.5 mV (seed 5) at code 16, so the spread exceeds the ±23 mV trim range.
+     - Open. The first cut's latches ship, with their common mode reset to a replica each
+       conversion. Before trim the tt samples of the sign-off run measured -20.6 to +4.8 mV at
+       code 16, and one sample ran the search to code 31. The rebuilt latches (push-pull
+       separating current of six times the latch bias) were not taken into the converter.
    * - S3
      - Noise reverses one decision of a single search in about 9 % of parts near a half step,
        so the search can land two codes off while noiseless transients pass.

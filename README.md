@@ -1,51 +1,129 @@
 # Necstep
 
-Necstep is a 4-bit, 100 MS/s time-domain flash digitizer for IHP SG13G2. It is a hard macro that watches analog nodes and supply droop inside a microcontroller. A differential input of ±60 mV around 0.7 V is converted with an LSB of 7.5 mV. A current-starved delay pair turns the input into an edge skew, an SR-latch time amplifier with a built-in offset delay stretches the skew by 8, and a 15-stage inverter-chain TDC with sense-amplifier flip-flops counts it in units of one stage delay. A 5-bit switched MOS load on one delay line trims the offset, and a successive-approximation search in the logic sets it through the calibration inputs.
+Necstep is a 4-bit, 100 MS/s time-domain flash digitizer for IHP SG13G2. It is a hard macro that watches analog nodes and supply droop inside a microcontroller. A differential input of ±60 mV around 0.7 V is converted with an LSB of 7.5 mV. A current-starved delay pair turns the input into an edge skew, an SR-latch time amplifier with a built-in offset delay stretches the skew by 8, and a 15-stage inverter-chain TDC with sense-amplifier flip-flops counts it in units of one stage delay. Two trims are set once by the tester at 27 C and 1.2 V: a 5-bit switched MOS load on one delay line nulls the offset, and a 4-bit trim of the lines' bias current sets the LSB.
 
 ```
  vin_p/vin_n ──┐                                       ┌── q1..q15 ──┐
                ├─ cal_mux ─ delay_pair ─ time_amp ─ tdc ┤             ├─ necstep_logic ── code[3:0]
  vcal_p/vcal_n ┘   (cal)     │ trim[4:0]  │ ovp/ovn    └─────────────┘   (count, over-range,
                              │            └──────────────────────────────  register, trim_search)
- clk ── clkgen (go, rst, tmo)          bias (I_M = V_M / R, constant-gm) ── every block
+ clk ── clkgen (go, rst, tmo)
+ lsb_trim[3:0] ── bias (I_R = V_R / R for the lines, I_M = V_M / R, constant-gm) ── every block
 ```
 
 The blocks are hand-written SPICE subcircuits in `cells/`, one block a file, and `cells/necstep.spice` connects them with the estimated wire loads between blocks. The logic is synthesisable SystemVerilog in `rtl/` and runs in every conversion bench through ngspice's `d_cosim` with Icarus Verilog. The power bench simulates its synthesised netlist on the kit's standard cells instead.
 
+## Bias and trims
+
+`bias` makes three currents on rppd, each with its own start-up path, and `en` low turns them all off.
+
+| Current | Made from | Feeds |
+|---|---|---|
+| I_R | V_R / R, where V_R is the gate-source voltage of one NMOS (1 um by 2 um at about 1 uA) held across rppd by a source follower | the delay pair's tails and floors |
+| I_M | V_M / R, where V_M is a replica of the logic inverter's threshold | the amplifier's offset delay, the TDC and the timeout |
+| I_G | a constant-gm loop with k = 4 | the latches |
+
+V_R does not follow the supply (0.23 to 0.45 % from 1.08 to 1.32 V) and falls by about 0.55 mV/K, which holds I0 Rs_eff of the lines flat while a third of Rs_eff is the input pair's 2 / g_m. `lsb_trim[3:0]` adds or removes fingers of the I_R output mirror, 1.5 % a code from -12 % at code 0 to +10.5 % at code 15, and a higher code gives a larger LSB. A code change settles to 0.2 % within 12 ns.
+
+The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
+
+1. Offset search in the logic. With `vcal_p` and `vcal_n` at the same level, `trim_start` starts a successive-approximation search from code 16. The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
+2. LSB search by the tester, bit 3 first. For each bit the tester converts at +52.5 mV and at -52.5 mV, the outer transitions of an ideal converter, and clears the bit when the mean span of the two codes is below 14.
+3. Offset search again, at the final LSB code.
+
+Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure takes 41 conversions at tt in the benches, with one read of each end.
+
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models. No layout has been drawn or extracted yet. They come from the `signoff run signoff/necstep.toml` of `.ci/run` on the committed sources, and the same figures were seen in `signoff sim` runs of each bench.
+Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models. No layout has been drawn or extracted yet. Unless a line says otherwise, the figures come from the `signoff run signoff/necstep.toml` of one `.ci/run` in a clean clone of the committed sources, on this machine with eight cores.
+
+The converter in this release is the first cut's chain with the rebuilt bias: the delay pair's tails and floors take I_R, the TDC and the timeout run on I_M, and the latches on I_G. Every conversion bench first runs the tester procedure at 27 C and 1.2 V on the corner's process, then converts at the corner with the two codes found.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Amplifier gain A, centre (5 ps) | 7.91 | 9.49 | 2.52 | 7.20 | 5.85 | `ta` |
-| Amplifier chord gain, least / greatest up to 25 ps | 7.91 / 8.16 | 9.21 / 9.49 | 2.38 / 2.53 | 7.20 / 7.52 | 5.85 / 6.03 | `ta` |
-| K (ps/mV) | 0.826 | 0.472 | 1.927 | 0.351 | 0.901 | `ta` |
-| t_inv (ps) | 50.3 | 72.7 | 74.5 | 38.3 | 38.7 | `transfer` |
-| LSB by end-point fit (mV) | 7.31 | 15.94 | 13.52 | 14.08 | 6.83 | `transfer` |
-| First / last transition (mV) | -51.7 / 50.6 | -114.6 / 108.5 | -95.8 / 93.5 | -101.5 / 95.6 | -47.2 / 48.4 | `transfer` |
+| V_R (mV), bias alone | 328.3 | 329.0 | 407.0 | 231.2 | 317.3 | `tracking_bias` (1) |
+| I_R at LSB codes 0 / 8 / 15 (uA a unit), bias alone | 8.82 / 10.03 / 11.08 | 7.96 / 9.03 / 9.96 | 9.72 / 11.08 / 12.27 | 7.20 / 8.15 / 8.98 | 9.47 / 10.81 / 11.97 | `tracking_bias` (1) |
+| I_M / I_G (uA a unit), bias alone | 10.00 / 10.08 | 8.07 / 9.91 | 8.24 / 6.31 | 11.99 / 15.52 | 12.34 / 10.46 | `tracking_bias` (1) |
+| codes found, offset / LSB | 16 / 10 | 15 / 6 | 15 / 6 | 16 / 12 | 16 / 12 | `staircase` |
+| TDC stage delay t_inv (ps) | 49.9 | (2) | (2) | (2) | 38.4 | `transfer` |
+| K at LSB code 8 (ps/mV) | 0.825 | 0.510 | 0.646 | 0.878 | 0.905 | `ta` |
+| amplifier chord gain, least / greatest up to 25 ps | 8.23 / 8.44 | 8.96 / 9.38 | 2.77 / 2.89 | 7.44 / 7.64 | 6.01 / 6.19 | `ta` |
+| LSB, trimmed / untrimmed at code 8 (mV) | 7.48 / 7.14 | (2) | (2) | (2) | 7.27 / 6.66 | `transfer` |
+| staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 7, 4 | 14, 12, 6 | 10, 2, 1 | 0, 0, 0 | `staircase` |
+| staircase: steps where the code falls | 0 | 0 | 0 | 0 | 0 | `staircase` |
+| start-up after 1 us and 100 us ramps (us) | 0.06 | 0.48 | 0.44 | 0.16 | 0.03 | `startup` |
+| least phase margin of the bias loops (degrees) | 68.5 | 78.0 | 71.9 | 66.7 | 54.1 | `stability` |
+| over-range steps to ±0.5 V and back: wrong codes | 0 | 0 | 1 | 1 | 0 | `overrange` |
+| full-scale steps out of over-range: wrong codes | 0 | 1 | 0 | 0 | 0 | `step` |
+| input-referred noise, estimate from .noise (mV rms) | 1.54 | 2.18 | 1.82 | 1.40 | 1.24 | `noise` |
+| trim samples with figures, of 8 | 4 | 0 | 1 | 2 | 4 | `trim` |
+| offset after trim on those samples (mV) | -3.05 to -0.55 | | 3.44 | -3.94 to -2.44 | -4.05 to -1.44 | `trim` |
+| offset before trim on those samples (mV) | -20.6 to 4.8 | | 39.1 | -4.9 to -3.9 | -10.8 to 5.2 | `trim` |
+| search error on those samples (codes) | 1 | | 1 | 0 to 1 | 0 to 1 | `trim` |
 
-At tt the 16-level staircase gives every code exactly (codes 0 to 15 at the 16 code centres, trim code 16), the converter draws 0.405 mW at 100 MS/s with the logic at transistor level (0.353 mW macro, 0.052 mW logic), steps to ±0.5 V and back and full-scale steps out of over-range give no wrong code (but two wrong codes each at ss_cold), and the input-referred noise is estimated at 1.54 mV rms (1.39 mV from the delay pair, 0.65 mV from the latch, 1.24 to 2.18 mV over the corners). The bias settles within 0.11 us of a 1 us supply ramp but only 8.1 us after the 90 % point of a 100 us ramp, against the start-up limit of 5 us.
+(1) From `signoff sim signoff/necstep.toml tracking_bias` at each corner while the bias was designed; the sign-off runs only benches that a row reads.
+(2) Not measured: at ss_hot, ss_cold and ff_hot the outer transitions lay outside the transfer bench's windows (±8 mV around ±52.5 mV trimmed, ±18 mV untrimmed), so the LSB there is more than 15 % from 7.5 mV. The staircase shows the same spread.
 
-The corners do not track yet. The amplifier gain falls to 2.5 at ss_cold, K spreads by a factor of 5.5 and t_inv by 1.9, so the LSB moves from 6.8 to 15.9 mV. These rows stand in `signoff/pending` with their figures, together with every part of the specification that is not built yet.
+At tt every staircase code is exact and the LSB trim moves the LSB from 7.14 to 7.48 mV. At ff_cold the trimmed converter is exact too. At the ss corners the LSB search lowers the code to 6 at 27 C, and at 105 C and -40 C the LSB grows far beyond the trim's reach: K falls to 0.51 to 0.65 ps/mV while the first cut's TDC stage, a gate delay, slows by about half, and at ss_cold the first cut's amplifier gain falls to 2.8 (see `doc/failures.md`). The converter draws 0.439 mW at tt and 100 MS/s with the logic at transistor level (0.379 mW macro, 0.060 mW logic).
 
-One conversion of the whole macro costs about 14 CPU seconds at tt and 15 at ss_cold in the CI run, with eight runs sharing eight cores (the staircase took 283 s and 291 s for its 19.6 conversions, with trapezoidal integration, a 50 ps step limit and KLU). That is far more than the 3 s planned. Most of it is the TDC, 450 of the macro's 627 MOS devices: a staircase run with the TDC replaced by resistors took a fifth of the time. The benches were therefore cut to the conversions their figures need: 18 for the staircase, 20 for the transfer (two bisections interleaved, one step a conversion), 12 for the amplifier, and about 67 for one trim sample (the search, then two pairs of bisections with a settling conversion before each trim change).
+The trim bench gave figures on 11 of its 40 mismatch samples. The other 29 stopped when one of the tester's bisections was not bracketed, because `benches/converter.py` counts the tester's report of it as an error, also for the optional code-16 search. On the samples that did run, the search landed one code below the optimum with a residue of up to -4.0 mV, and a trace showed that the first cut's trim load remembers the code of the conversion before (`doc/failures.md`). The noise is an estimate from .noise of the delay pair and the first latch, not a transient figure, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The whole sign-off of `.ci/run` took 75 minutes of its spec check on eight cores, against the 30 minutes aimed at, most of it in the 40 trim runs. Each bench's runs took, in that run:
+Against the first cut, moving the lines to I_R made the converter exact at ff_cold and brought the ff_hot staircase to one LSB, but one code after over-range at ff_hot and one after a full-scale step at ss_hot now come out wrong where the first cut had none; the cause has not been analysed.
 
-| Bench | Runs | Each (s) | Total (s) |
-|---|---|---|---|
-| `staircase` | 5 | 253 to 295 | 1396 |
-| `transfer` | 5 | 256 to 333 | 1492 |
-| `ta` | 5 | 129 to 163 | 737 |
-| `power` | 1 | 359 | 359 |
-| `startup` | 5 | 71 to 138 | 445 |
-| `trim` | 40 | 461 to 994 | 30482 |
-| `overrange` | 5 | 83 to 97 | 446 |
-| `step` | 5 | 77 to 87 | 410 |
-| `noise` | 5 | 1 | 5 |
 
-The trim runs include those that stopped early (see `doc/failures.md`), so a full trim sample costs up to about 17 minutes, more than the 10 minutes a run was planned to take.
+## Simulation cost
+
+One conversion of the whole macro costs 12 to 16 CPU seconds, 2,800 to 4,000 Newton iterations at 3 to 5 ms each with trapezoidal integration, a 50 ps step limit, KLU and trtol at 1 (which ngspice forces with the `d_cosim` logic present). The sign-off of the `.ci/run` above took 6,406 s of wall time in its spec check on eight cores, and its runs took, from the time stamps of their folders:
+
+| Bench | Runs | Conversions a run | Each (s) | Total (s) |
+|---|---|---|---|---|
+| `trim` | 40 | about 60 (procedure and home offsets 48, corner offsets 15) | 687 to 1063 | 36,898 |
+| `transfer` | 5 | about 70 (procedure 41, four bisections 28) | 921 to 1010 | 4,837 |
+| `staircase` | 5 | about 60 (procedure 41, levels 18) | 709 to 776 | 3,756 |
+| `ta` | 5 | 12 | 146 to 201 | 893 |
+| `overrange` | 5 | 10 | 141 to 194 | 821 |
+| `step` | 5 | 9 | 118 to 164 | 713 |
+| `power` | 1 | 13, logic at transistor level | 344 | 344 |
+| `startup`, `stability`, `noise` | 15 | | 1 to 7 | 58 |
+| sum | 81 | | | 48,319 |
+
+That is four times the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and every conversion bench of the procedure runs longer than 10 minutes. The sign-off lands on an eight-core machine only. `signoff/pending` carries this as `sign_off_budget`.
+
+## Crossed corners
+
+The block benches were also run once, outside CI, at the crossings that the locked corners leave out (`make crossed`, schematic). Each crossing names the MOS corner, the supply, the temperature and the passives.
+
+| Figure | ff, 1.08 V, 105 C, bcs | ss, 1.32 V, -40 C, wcs | tt, wcs | tt, bcs | ss, 1.08 V, 105 C, bcs | ff, 1.32 V, -40 C, wcs | Bench |
+|---|---|---|---|---|---|---|---|
+| V_R (mV) | 230.1 | 408.0 | 320.5 | 337.4 | 351.8 | 304.4 | `tracking_bias` |
+| I_R at LSB code 8 (uA a unit) | 8.09 | 11.16 | 9.01 | 11.31 | 11.48 | 8.68 | `tracking_bias` |
+| LSB trim step, least / greatest (%) | 1.33 / 1.67 | 1.41 / 1.79 | 1.37 / 1.72 | 1.38 / 1.73 | 1.36 / 1.71 | 1.40 / 1.77 | `tracking_bias` |
+| I_R settling after a code change (ns) | 11.9 | 8.1 | 10.3 | 8.8 | 9.9 | 9.5 | `tracking_bias` |
+| least phase margin (degrees) | 71.7 | 65.5 | 69.6 | 67.4 | 76.4 | 56.6 | `stability` |
+| start-up (us) | 0.20 | 0.24 | 0.17 | 0.08 | 0.22 | 0.06 | `startup` |
+CROSSED_TA
+
+Nothing in the bias failed at a crossing: every step of the LSB trim stays monotonic, every loop keeps more than 45 degrees and every current settles well within 5 us.
+
+## Rebuilt chain, not in this release
+
+A second version of the chain was built on the plan's tracking rules: one starved cell for the TDC stages and the lines, the lines' tails on I_R, an amplifier whose T_off is the difference of two identical I_M stages, and a TDC that freezes its detectors in place of flip-flops (169 devices against 450). Each block was simulated alone at the five corners in its own bench (`tracking_cell`, `tracking_core`, schematic, during its design; these runs were not repeated in the sign-off):
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| TDC stage t_inv (ps) | 132 | 174 | 166 | 122 | 105 |
+| plain / slewing part t_g / t_s (ps) | 64 / 60 | 98 / 70 | 87 / 75 | 50 / 58 | 48 / 48 |
+| elasticity of the stage delay | 0.46 | 0.40 | 0.44 | 0.51 | 0.48 |
+| LSB factor 1 + t_g / t_s | 2.06 | 2.39 | 2.17 | 1.87 | 1.99 |
+| amplifier T_off (ps) | 193 | 252 | 288 | 150 | 148 |
+| amplifier tau (ps) | 759 | 1078 | 884 | 720 | 556 |
+| chord gain, least / greatest up to 25 ps | 7.78 / 8.15 | 8.75 / 9.10 | 6.82 / 7.36 | 7.43 / 7.97 | 7.01 / 7.57 |
+| latch reset residue, difference / common mode (mV) | 0.002 / 0.028 | 0.006 / 0.060 | 0.039 / 0.177 | 0.001 / 0.016 | 0.0005 / 0.011 |
+| K of the second delay pair (ps/mV) | 1.32 | 0.61 | 0.49 | 1.95 | 1.66 |
+| 2 / g_m share of Rs_eff | 0.38 | 0.35 | 0.28 | 0.47 | 0.36 |
+| K / (t_inv / 60 mV), third delay pair | 1.02 | 0.91 | 1.06 | 1.04 | 1.08 |
+
+The amplifier met the gain rows at every corner and the third delay pair's K followed its bench's TDC stage within 10 %, but the TDC stage stayed half plain delay, which alone moves the LSB by -7 to +15 % from 27 C, and the chain did not convert at tt when the blocks were joined (ten of the sixteen staircase codes wrong). `doc/failures.md` gives the causes, and the blocks remain in the repository's history.
 
 ## Getting started
 
@@ -53,9 +131,10 @@ The project needs the tools of this machine's `chip` image: ngspice 45 with the 
 
 | Command | What it does |
 |---|---|
-| `make staircase` | builds the logic and runs the 16-level staircase at tt (the main job) |
+| `make staircase` | builds the logic and the tester, and runs the procedure and the 16-level staircase at tt (the main job) |
 | `make test` | builds everything and runs the project's own tests (the command that `.ci/run` calls) |
 | `make signoff` | runs `signoff run signoff/necstep.toml` whole |
+| `make crossed` | runs the block benches at the crossed corners, outside CI, into `build/crossed/` |
 
 `bash .ci/run` installs what is missing, builds from source, runs the tests and every configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -65,7 +144,7 @@ The project needs the tools of this machine's `chip` image: ngspice 45 with the 
 |---|---|
 | `cells/` | one subcircuit a block, and the top `necstep.spice` |
 | `rtl/` | `necstep_logic.sv` and its parts, and the `d_cosim` wrapper |
-| `benches/` | ngspice decks, the figure scripts and the tester model used by the searches |
+| `benches/` | ngspice decks, the command benches (`converter.py`), the figure scripts, and the tester model in `benches/tester/` |
 | `flow/` | synthesis script and the converter to a SPICE netlist in the kit's pin order |
 | `signoff/` | `necstep.toml`, the copied limits and `pending` |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` |

@@ -141,3 +141,36 @@ Fix: this release converts with the first cut's delay pair, amplifier, TDC and c
 ## Faster solver settings moved the amplifier
 
 With the logic in `d_cosim` ngspice sets trtol to 1. On the ta bench at tt with the rebuilt blocks, xtrtol = 7 cut the Newton iterations from 51,300 to 29,500 but moved the amplifier's output for its smallest input by 4 % and the chord gain of a symmetric pair by 8 %, and xtrtol = 3 moved them by 10 % and 7 %. A maximum step of 200 ps in place of 50 ps saved nothing (50,700 iterations). The conversion benches keep trtol at 1 and the 50 ps step.
+
+## Rebuilt chain: K against the TDC stage, with the pair on the node
+
+A third version of the rebuilt delay pair put the input pair's drain on the line's node itself, with no switch, so the pair current flows to vdd through the precharge PMOS during reset and discharges the node after go. It was run in the rebuilt tree only (`tracking_core` with the rebuilt amplifier and bias), and not in the converter. Its choices:
+
+| Part | Size | Reason |
+|---|---|---|
+| precharge PMOS | 1.35 um by 0.13 um | a narrower one tracked better (3 um gave an ff_cold to ss_hot K ratio of 1.29, 1.5 um 1.21), 1 um broke ss_cold |
+| detector | 5 um PMOS pull-up, 1 um NMOS reset on gob only | its trip follows the PMOS threshold and not vdd |
+| output | 1.5 um by 2.5 um buffer, then a 2 um by 1 um inverter into the trim load | a 5 um driver cut the trim step to 0.58 mV |
+| pair, tails, Rs | 15 um by 0.5 um, four two-unit tails of I_R, rppd 5.25 um long (about 3.7 kOhm) | as the second version |
+
+K / (t_inv / 60 mV) came to 1.022 at tt, 0.907 at ss_hot, 1.063 at ss_cold, 1.037 at ff_hot and 1.083 at ff_cold, with the modulation at 14.5 to 18 %, the trim steps 1.46 to 1.49 mV at 27 C and 1.2 V, and the chord gains 6.54 to 8.93. Note that t_inv here came from the bench's own copy of the TDC stage (76 ps at tt), which lacks the real stage's header PMOS and local bias, so tracking against the real rebuilt TDC (132 ps at tt) was not shown. The line drew 196 uW at tt against 150 uW, and the pair kept only 0.151 V of drain-source voltage at ss_cold when its detector tripped. With the old CMOS detector driving the output directly the node fell to 0.2 to 0.35 V before the output edge, the pair went into triode at ss, and the ratio ran from 0.96 to 2.55.
+
+Fix: none in this release, because the rebuilt chain did not convert as a whole. This version of the lines is the starting point for the next attempt.
+
+## Offset search lands one code below the optimum
+
+In the sign-off's trim runs at tt the search landed with the 7/8 transition 2.8 to 3.1 mV below zero on three of the first five samples, against the ±3 mV limit of the offset after trim, while the next code up sat at -0.3 mV. The search keeps a bit whenever the code at zero input reads 8 or more, so it ends on the highest code whose transition lies at or below zero. The residue then lies between minus one step and zero, not within half a step, and the first cut's trim steps are up to 2.5 mV near the codes that the samples land on.
+
+Fix: not in this release. The tester should hold the calibration inputs at half a trim step (+0.75 mV) during the offset search, which centres the residue on zero.
+
+## Trim sample stopped on an optional search
+
+The trim bench treats the code-16 search at the corner as optional: where it is not bracketed, only the offset before trim and the step should be missing. In the sign-off run the sample tt_sample_3, whose search had run to code 31 with codes 30 and 31 at the same offset, stopped altogether instead, because `benches/converter.py` counts every line that the tester prints as an error, including its "not bracketed" report.
+
+Fix: not in this release, because it was found during the sign-off run that the figures here come from. The error pattern must leave the tester's "not bracketed" lines to the figures that need them.
+
+## Trim load remembers the previous code
+
+A trace of one trim run at tt (sample 1) showed that a conversion at zero input with trim code 29 read 7 when the conversion before it had code 30, and 8 when it had code 28. The first cut's trim load is a set of MOS capacitors on line P's output buffer, and the first conversion after a code change still carries part of the previous code's charge, as the first cut had already found when it needed a settling conversion after each change. The offset search now moves the trim on the falling edge and converts once a bit, and the tester's interleaved bisections change the code before every conversion, so every such decision is a first conversion after a change. In that sample the search landed on 28, whose transition lay at -2.8 mV, although 29 (at -0.3 mV) was nearer.
+
+Fix: not in this release. Either the trim load must lose its memory within the reset phase, or the search and the bisections need a settling conversion after each code change, which costs five conversions a search.
