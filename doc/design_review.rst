@@ -102,7 +102,7 @@ of the sign-off run are in ``README.md``.
        that holds I0 Rs_eff flat.
      - ``tracking_bias``, ``ta``, ``transfer`` at every corner
      - Built. ``bias`` makes I_R from the gate-source voltage of one device across rppd (V_R
-       -0.17 %/K at tt, 0.5 % over the supply range), and the delay pair's tails and floors
+       -0.17 %/K at tt, I_R within 0.5 % over the supply range at tt), and the delay pair's tails and floors
        now take I_R. K and the LSB at each corner are in ``README.md``; the LSB row is still
        open.
    * - R13

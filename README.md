@@ -101,9 +101,10 @@ The block benches were also run once, outside CI, at the crossings that the lock
 | I_R settling after a code change (ns) | 11.9 | 8.1 | 10.3 | 8.8 | 9.9 | 9.5 | `tracking_bias` |
 | least phase margin (degrees) | 71.7 | 65.5 | 69.6 | 67.4 | 76.4 | 56.6 | `stability` |
 | start-up (us) | 0.20 | 0.24 | 0.17 | 0.08 | 0.22 | 0.06 | `startup` |
-CROSSED_TA
+| amplifier chord gain, least / greatest | 8.30 / 8.42 | 7.24 / 7.73 | 7.94 / 8.31 | 7.70 / 7.97 | 7.97 / 8.13 | 5.86 / 6.09 | `ta` |
+| K at LSB code 8 (ps/mV) | 0.585 | 0.931 | 0.937 | 0.713 | 0.365 | 1.152 | `ta` |
 
-Nothing in the bias failed at a crossing: every step of the LSB trim stays monotonic, every loop keeps more than 45 degrees and every current settles well within 5 us.
+Nothing in the bias failed at a crossing: every step of the LSB trim stays monotonic, every loop keeps more than 45 degrees and every current settles well within 5 us. The first cut's amplifier misses the 6.4 of ta_gain_min at ff, 1.32 V, -40 C with wcs passives (5.86), as it does at ff_cold, and the case is listed in `signoff/pending`; it ran at every other crossing.
 
 ## Rebuilt chain, not in this release
 
