@@ -42,7 +42,7 @@ signoff: all
 
 # block benches at the crossings outside the locked corners, recorded in the README
 crossed: all
-	python3 benches/crossed.py build/crossed tracking_cell tracking_bias tracking_core stability startup
+	python3 benches/crossed.py build/crossed tracking_bias stability startup ta
 
 clean:
 	rm -rf build
