@@ -72,7 +72,7 @@ Fix: trapezoidal integration with a 50 ps step limit and KLU, which moved the am
 
 A second `tran` after `reset` hung in the Icarus co-simulation, and a second Icarus `d_cosim` in the same run refused to start ("This VVP simulation has already run and can not be reused").
 
-Fix: each search runs as a bisection inside one transient, with the tester model compiled into the same Icarus simulation as the logic (`benches/tester/search_cosim.sv`). Separate searches run as separate ngspice runs.
+Fix: each search runs as a bisection inside one transient, with the tester model compiled into the same Icarus simulation as the logic (now `benches/tester/tester_cosim.sv`). Separate searches run as separate ngspice runs.
 
 ## Plus-arguments read as parameters
 
