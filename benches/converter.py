@@ -17,9 +17,10 @@ import figures  # noqa: E402
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 OUTER_MV = 52.5
+HOLD_MV = 0.75
 UNTRIMMED_LSB = 8
 MIDDLE = 16
-PROCEDURE_CONVERSIONS = 46
+PROCEDURE_CONVERSIONS = 60
 
 # a co-simulation that cannot load only warns in ngspice, so its messages count as errors
 COSIM_FAILURE = r"(?im)^\s*error|unable to open input file|mismatched xspice/co-simulator|^tester: "
@@ -43,10 +44,9 @@ def deck(title, header, netlist, body):
 
 class Search:
     """One bisection of the tester: a window in mV, the code that marks the upper side, the trim
-    code (a number, or the tester's LANDED, REFERENCE or NEIGHBOUR) and the LSB code (-1 for the
-    one in use)."""
+    code (a number, or the tester's LANDED) and the LSB code (-1 for the one in use)."""
 
-    LANDED, REFERENCE, NEIGHBOUR = -1, -2, -3
+    LANDED = -1
 
     def __init__(self, name, low, high, threshold, trim=LANDED, lsb=-1):
         if not low < high:
@@ -95,7 +95,7 @@ def tester_body(root, arguments, searches, steps, procedure, cal, saves=(), afte
 
 
 def procedure_body(root, searches=(), steps=5):
-    arguments = ["+procedure=1", f"+outer={OUTER_MV}", "+reads=1", "+settle=0", "+warmup=2"]
+    arguments = ["+procedure=1", f"+outer={OUTER_MV}", f"+hold={HOLD_MV}", "+reads=1", "+settle=0", "+warmup=2"]
     return tester_body(root, arguments, list(searches), steps, True, cal=True)
 
 
@@ -215,48 +215,37 @@ def transfer(context):
     return result
 
 
-HOME_WINDOW_MV = 5.0
-CORNER_WINDOW_MV = 8.0
-HOME_STEPS = 4
+# The offsets are bisected at the corner only: the landed code in a fixed window, and code 16
+# (or 17 where the search landed on 16) in a window from the nominal trim steps, which widens
+# with the distance because a step may lie anywhere from 0.75 to 2.25 mV.
+LANDED_WINDOW_MV = 8.0
+NOMINAL_STEP_MV = 1.5
 CORNER_STEPS = 5
 
 
-def trim(context):
-    home = context.at_search("procedure", procedure_body(context.root, [
-        Search("landed_mv", -HOME_WINDOW_MV, HOME_WINDOW_MV, 8, trim=Search.LANDED),
-        Search("neighbour_mv", -HOME_WINDOW_MV, HOME_WINDOW_MV, 8, trim=Search.NEIGHBOUR),
-    ], HOME_STEPS))
-    offset_code, lsb_code = codes_of(home)
-    neighbour = offset_code + 1 if offset_code < 31 else offset_code - 1
-    landed_home = need(home, "landed_mv")
-    step_home, error = step_and_error(landed_home, need(home, "neighbour_mv"), offset_code, neighbour)
-
-    # The code-16 window is centred where the measured step puts it, and widens with the distance
-    # because the step is taken between two neighbours only.
-    reference = MIDDLE if offset_code != MIDDLE else neighbour
+def reference_window(offset_code):
+    reference = MIDDLE if offset_code != MIDDLE else MIDDLE + 1
     distance = reference - offset_code
-    predicted = landed_home + distance * max(step_home, 0.0)
-    widen = CORNER_WINDOW_MV + 0.3 * abs(distance) * max(step_home, 1.0)
+    ends = (distance * 0.5 * NOMINAL_STEP_MV, distance * 1.5 * NOMINAL_STEP_MV)
+    return reference, min(ends) - LANDED_WINDOW_MV, max(ends) + LANDED_WINDOW_MV
+
+
+def trim(context):
+    offset_code, lsb_code = codes_of(context.at_search("procedure", procedure_body(context.root)))
+    reference, low, high = reference_window(offset_code)
     corner = context.at_corner("offsets", stored_body(context.root, offset_code, lsb_code, [
-        Search("landed_mv", landed_home - CORNER_WINDOW_MV, landed_home + CORNER_WINDOW_MV, 8),
-        Search("reference_mv", predicted - widen, predicted + widen, 8, trim=reference),
+        Search("landed_mv", -LANDED_WINDOW_MV, LANDED_WINDOW_MV, 8),
+        Search("reference_mv", low, high, 8, trim=reference),
     ], CORNER_STEPS, cal=True))
     landed = need(corner, "landed_mv")
-    result = {
-        "offset_code": offset_code,
-        "lsb_code": lsb_code,
-        "offset_mv": landed,
-        "search_error_codes": error,
-        "step_search_conditions_mv": step_home,
-        "offset_search_conditions_mv": landed_home,
-    }
+    result = {"offset_code": offset_code, "lsb_code": lsb_code, "offset_mv": landed}
     if "reference_mv" in corner:
-        step_corner, _ = step_and_error(landed, corner["reference_mv"], offset_code, reference)
-        result["step_mv"] = step_corner
+        step, error = step_and_error(landed, corner["reference_mv"], offset_code, reference)
+        result.update(search_error_codes=error, step_mv=step)
         result["offset_before_mv"] = corner["reference_mv"] if reference == MIDDLE else landed
     else:
         print(f"converter.py: the code-{reference} search at the corner was not bracketed, so "
-              "offset_before_mv and step_mv are not measured", file=sys.stderr)
+              "search_error_codes, offset_before_mv and step_mv are not measured", file=sys.stderr)
     return result
 
 

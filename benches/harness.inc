@@ -3,8 +3,8 @@
 .include cells/core.spice
 .include cells/necstep.spice
 
-* solver settings of every conversion bench
-.option method=trap klu
+* sparse solver of every conversion bench, integration settings in signoff/necstep.toml
+.option klu
 
 vdd vdd 0 {vdd}
 vss vss 0 0

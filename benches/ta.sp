@@ -21,6 +21,7 @@ bsource_p source_p 0 v=0.7+v(level)/2
 bsource_n source_n 0 v=0.7-v(level)/2
 
 .save v(level) v(xdut.xcore.a) v(xdut.xcore.b) v(xdut.start) v(xdut.stop)
+* with the sign-off's solver settings the chord gains at tt lie up to 2.3 % above a reltol=1e-5 run
 .tran 50p 126n
 
 * skews probed at the amplifier's own input and output, conversion n is edge n

@@ -111,3 +111,18 @@ def test_cosim_and_spice_failures_are_caught(line):
 
 def test_clean_log_passes():
     assert not converter.re.search(converter.COSIM_FAILURE, "Circuit: procedure\noffset_code = 17\n")
+
+
+@pytest.mark.parametrize("landed, reference, low, high", [
+    (28, 16, -35.0, -1.0),
+    (4, 16, 1.0, 35.0),
+    (16, 17, -7.25, 10.25),
+    (15, 16, -7.25, 10.25),
+])
+def test_reference_window_follows_the_trim_steps(landed, reference, low, high):
+    assert converter.reference_window(landed) == pytest.approx((reference, low, high))
+
+
+def test_unbracketed_report_is_no_failure():
+    log = "Circuit: offsets\nnot bracketed: reference_mv, from -35.000 to -1.000 mV\nlanded_mv = 0.4\n"
+    assert not converter.re.search(converter.COSIM_FAILURE, log)

@@ -31,7 +31,7 @@ def best_offset_code(offset, step=1.5):
     return min(range(32), key=lambda code: abs(offset + (code - 16) * step))
 
 
-PROCEDURE = ["+procedure=1", "+outer=52.5"]
+PROCEDURE = ["+procedure=1", "+outer=52.5", "+hold=0.75"]
 
 
 @pytest.mark.parametrize("lsb_mv", [7.5 * 1.08, 7.5 * 1.03, 7.5, 7.5 * 0.96, 7.5 * 0.91])
@@ -54,9 +54,31 @@ def test_offset_searches_land_within_one_code(bench, offset):
     assert abs(values["offset_code"] - best_offset_code(offset)) <= 1
 
 
+@pytest.mark.parametrize("offset", [-19.0, -4.4, 0.6, 7.9, 21.5])
+def test_offset_search_lands_on_the_nearest_code(bench, offset):
+    code, values, text = run(bench, *PROCEDURE, f"+offset={offset}")
+    assert code == 0, text
+    assert values["offset_code"] == best_offset_code(offset)
+
+
+@pytest.mark.parametrize("offset, lsb_mv", [(-19.0, 8.2), (19.0, 8.2), (-14.0, 6.9), (14.0, 6.9)])
+def test_second_search_follows_the_lsb_code(bench, offset, lsb_mv):
+    code, values, text = run(bench, *PROCEDURE, f"+offset={offset}", f"+lsb_mv={lsb_mv}",
+                             "+trim_follows_lsb=1")
+    assert code == 0, text
+    step = 1.5 * (1 + 0.015 * (values["lsb_code"] - 8))
+    assert values["offset_code"] == best_offset_code(offset, step)
+
+
+def test_offset_search_needs_its_hold(bench):
+    code, _, text = run(bench, "+procedure=1", "+outer=52.5")
+    assert code != 0
+    assert "tester: no +hold" in text
+
+
 def test_procedure_length(bench):
     _, values, _ = run(bench, *PROCEDURE)
-    assert values["tester_conversions"] <= 45
+    assert values["tester_conversions"] <= 36
 
 
 def test_outer_transitions_with_stored_codes(bench):

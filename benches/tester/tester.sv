@@ -73,7 +73,10 @@ module tester (
     end
   endtask
 
-  task automatic offset_search();
+  // The logic keeps the last code whose transition lies below the level, so the level is held
+  // half a trim step up to centre the residue on zero.
+  task automatic offset_search(real hold_mv);
+    level <= as_level(hold_mv);
     trim_start <= 1'b1;
     @(negedge clk);
     trim_start <= 1'b0;
@@ -81,6 +84,7 @@ module tester (
     while (!trim_done)
       @(negedge clk);
     offset_code = int'(trim);
+    level <= as_level(0.0);
   endtask
 
   // each bit of the LSB code from the top: cleared when the mean span of the codes read at
@@ -115,6 +119,41 @@ module tester (
     end
     lsb <= 4'(found);
     lsb_code = found;
+  endtask
+
+  // The LSB code moves a nulled offset by about one trim step, so the second search tries the
+  // codes on either side of the first result and moves the three codes on while an end wins.
+  // It keeps the search's rule: the highest code whose transition lies below the level.
+  task automatic offset_refine(real hold_mv);
+    int centre, below, trials[3];
+    centre = offset_code < 1 ? 1 : (offset_code > 30 ? 30 : offset_code);
+    level <= as_level(hold_mv);
+    for (int round = 0; round < 8; round++) begin
+      trim_load <= 1'b1;
+      trim_value <= 5'(centre - 1);
+      @(negedge clk);
+      for (int index = 0; index < 3; index++) begin
+        trials[index] = next_conversion();
+        trim_value <= 5'(centre + (index < 2 ? index : 1));
+        @(negedge clk);
+      end
+      trim_load <= 1'b0;
+      wait_for(trials[2]);
+      below = 0;
+      foreach (trials[index])
+        if (result_of(trials[index]) >= 8)
+          below++;
+      offset_code = centre - 2 + below;
+      if (below == 3 && centre < 30)
+        centre = centre + 2 > 30 ? 30 : centre + 2;
+      else if (below == 0 && centre > 1)
+        centre = centre - 2 < 1 ? 1 : centre - 2;
+      else
+        break;
+    end
+    if (offset_code < 0)
+      offset_code = 0;
+    level <= as_level(0.0);
   endtask
 
   function automatic int resolve_trim(int value);
@@ -185,7 +224,7 @@ module tester (
       estimate = (low[index] + high[index]) / 2.0;
       margin = 2.0 * (high_start[index] - low_start[index]) / (2.0 ** steps);
       if (estimate - low_start[index] < margin || high_start[index] - estimate < margin)
-        $display("tester: %0s is not bracketed by %.3f to %.3f mV", name[index], low_start[index],
+        $display("not bracketed: %0s, from %.3f to %.3f mV", name[index], low_start[index],
                  high_start[index]);
       else
         $display("%0s = %.4f", name[index], estimate);
@@ -208,7 +247,7 @@ module tester (
 
   initial begin
     int warmup, settle, reads;
-    real outer_mv;
+    real outer_mv, hold_mv;
     logic [8*32-1:0] text;
 
     conversions = 0;
@@ -247,9 +286,10 @@ module tester (
 
     if (plus_int("procedure", 0)) begin
       outer_mv = plus_real("outer");
-      offset_search();
+      hold_mv = plus_real("hold");
+      offset_search(hold_mv);
       lsb_search(reads, settle, outer_mv);
-      offset_search();
+      offset_refine(hold_mv);
     end else begin
       offset_code = plus_int("offset_code", 16);
       lsb_code = plus_int("lsb_code", int'(lsb));

@@ -1,10 +1,12 @@
 `timescale 1ps / 1ps
 
 // converter stand-in with a known transfer: the 7/8 transition sits at offset + (trim - 16) x
-// step and the LSB grows by lsb_step per LSB code, with the macro's pipeline
+// step and the LSB grows by lsb_step per LSB code, with the macro's pipeline; with
+// +trim_follows_lsb=1 the trim step grows with the LSB as the lines' current does
 module tester_tb;
 
   real lsb_mv, lsb_step, offset_mv, trim_step_mv;
+  int  trim_follows_lsb;
   logic clk = 0, rst_n = 0;
   logic [14:0] therm = 0;
   logic [28:0] dout;
@@ -15,7 +17,8 @@ module tester_tb;
     real shifted, width;
     int k;
     width = lsb_mv * (1.0 + lsb_step * (lsb - 8));
-    shifted = input_mv - offset_mv - (trim - 16) * trim_step_mv;
+    shifted = input_mv - offset_mv
+              - (trim - 16) * trim_step_mv * (trim_follows_lsb ? width / lsb_mv : 1.0);
     k = $floor(shifted / width) + 8;
     return k < 0 ? 0 : (k > 15 ? 15 : k);
   endfunction
@@ -33,6 +36,7 @@ module tester_tb;
     if (!$value$plusargs("lsb_step=%f", lsb_step)) lsb_step = 0.015;
     if (!$value$plusargs("offset=%f", offset_mv)) offset_mv = 0.0;
     if (!$value$plusargs("trim_step=%f", trim_step_mv)) trim_step_mv = 1.5;
+    if (!$value$plusargs("trim_follows_lsb=%d", trim_follows_lsb)) trim_follows_lsb = 0;
     #2000 rst_n = 1;
     fork
       #4000000 $display("tester_tb: no finish");

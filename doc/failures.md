@@ -159,18 +159,29 @@ Fix: none in this release, because the rebuilt chain did not convert as a whole.
 
 ## Offset search lands one code below the optimum
 
-In the sign-off's trim runs at tt the search landed with the 7/8 transition 2.8 to 3.1 mV below zero on three of the first five samples, against the ±3 mV limit of the offset after trim, while the next code up sat at -0.3 mV. The search keeps a bit whenever the code at zero input reads 8 or more, so it ends on the highest code whose transition lies at or below zero. The residue then lies between minus one step and zero, not within half a step, and the first cut's trim steps are up to 2.5 mV near the codes that the samples land on.
+In the sign-off's trim runs at tt the search landed with the 7/8 transition 2.8 to 3.1 mV below zero on three of the first five samples, against the ±3 mV limit of the offset after trim, while the next code up sat at -0.3 mV. The search keeps a bit whenever the code at zero input reads 8 or more, so it ends on the highest code whose transition lies at or below zero. The residue then lies between minus one step and zero, not within half a step.
 
-Fix: not in this release. The tester should hold the calibration inputs at half a trim step (+0.75 mV) during the offset search, which centres the residue on zero.
+Fix: the tester holds the calibration inputs at half a nominal trim step (+0.75 mV) during both offset searches, which centres the residue on zero. The tester's own tests now require the nearest code, not one within a code.
 
 ## Trim sample stopped on an optional search
 
-The trim bench treats the code-16 search at the corner as optional: where it is not bracketed, only the offset before trim and the step should be missing. In the sign-off run the sample tt_sample_3, whose search had run to code 31 with codes 30 and 31 at the same offset, stopped altogether instead, because `benches/converter.py` counts every line that the tester prints as an error, including its "not bracketed" report.
+The trim bench treats the code-16 search at the corner as optional: where it is not bracketed, only the offset before trim and the step should be missing. In the sign-off run the sample tt_sample_3, whose search had run to code 31 with codes 30 and 31 at the same offset, stopped altogether instead, because `benches/converter.py` counted every line that the tester printed as an error, including its "not bracketed" report.
 
-Fix: not in this release, because it was found during the sign-off run that the figures here come from. The error pattern must leave the tester's "not bracketed" lines to the figures that need them.
+Fix: the tester reports an unbracketed search as "not bracketed: NAME", and only its fatal messages start with "tester:". A required search that is missing still stops the bench through its figure.
 
-## Trim load remembers the previous code
+## TDC flops held the last decision
 
-A trace of one trim run at tt (sample 1) showed that a conversion at zero input with trim code 29 read 7 when the conversion before it had code 30, and 8 when it had code 28. The first cut's trim load is a set of MOS capacitors on line P's output buffer, and the first conversion after a code change still carries part of the previous code's charge, as the first cut had already found when it needed a settling conversion after each change. The offset search now moves the trim on the falling edge and converts once a bit, and the tester's interleaved bisections change the code before every conversion, so every such decision is a first conversion after a change. In that sample the search landed on 28, whose transition lay at -2.8 mV, although 29 (at -0.3 mV) was nearer.
+A trace of one trim run at tt (sample 1) showed that a conversion at zero input with trim code 29 read 7 when the conversion before it had code 30, and 8 when it had code 28, which was first put down to the trim load. Bisecting the code-16 transition at tt with an idle conversion at +40 mV or -40 mV between the steps showed the real cause. With the first cut's NAND latch behind each strongarm the transition moved by 1.9 mV between the two cases, and with a latch set by PMOS devices straight from the strongarm outputs it moved by 9 mV. The analog nodes of the delay pair, the amplifier and the chain agreed within 0.4 mV before each conversion, while the flops near the edge decided for their previous state. The latch's own edge couples back into the strongarm outputs through the set devices while they regenerate, and that edge only occurs when the decision differs from the last one.
 
-Fix: not in this release. Either the trim load must lose its memory within the reset phase, or the search and the bisections need a settling conversion after each code change, which costs five conversions a search.
+Fix: not in this release. With each strongarm output driving a small inverter, and the inverters setting a keeper latch through NMOS devices, the transition moved by 1.1 mV between the two cases, and the one wrong code after over-range at ff_hot and after a full-scale step at ss_hot went away (`overrange`, `step`). Its transient then stopped with "timestep too small" 0.44 ns into the over-range run at ff_cold under trapezoidal integration, where the NAND latch runs and gear integration ran it too. The NAND latch ships until the buffered latch runs at every corner. The offset search, whose conversions all sit at one level, sees this history only when its own decisions change.
+
+## Rebuilt amplifier too costly for the sign-off
+
+The rebuilt amplifier (latches on I_M with a push-pull separating current, T_off as the difference of two I_M stages) was put into the first cut's chain in place of the first cut's amplifier. On `ta` (trapezoidal integration, reltol 1e-4, a 200 ps step limit) its least and greatest chord gains were 7.81 / 8.25 at tt, 8.64 / 9.28 at ss_hot, 6.75 / 7.27 at ss_cold, 7.13 / 7.58 at ff_hot and 7.26 / 7.47 at ff_cold, inside both gain rows at every corner. The tt procedure then landed on codes 17 and 10. It left one wrong code after over-range at ss_cold and at ff_hot and one after a full-scale step at ss_cold, and its conversions cost about 24 CPU seconds each at tt in a run beside seven others, against 12 to 16 s for the first cut's in the last sign-off, which the sign-off's time cannot carry.
+
+Fix: none in this release. The first cut's amplifier ships, and the rebuilt one waits for the cheaper TDC that the simulation budget needs anyway.
+
+## Cheaper flop latch that remembered
+
+A ratioed latch set by two PMOS devices from the strongarm outputs cut the conversion's simulation time by about a third against the first cut's NAND latch on a short staircase, but it moved the code-16 transition by 9 mV with the previous conversion (see "TDC flops held the last decision"). The buffered latch of that note cost about as much as the NAND latch.
+
