@@ -34,7 +34,8 @@ of the sign-off run are in ``README.md``.
      - high
      - The chain is made ratiometric so that the LSB follows V_M only.
      - ``transfer`` at every corner
-     - Open. LSB 7.31 mV at tt, 6.83 to 15.9 mV over the corners (``transfer``, all corners).
+     - Open. LSB 7.50 mV at tt and 7.41 mV at ff_cold after the LSB trim, more than 15 % off
+       at the other three corners (``transfer``, all corners).
    * - R3
      - With a small-signal gain of 8 the artanh bend moves the outer transitions inwards and
        any offset over 0.87 mV breaks the exact codes at tt.
@@ -61,7 +62,10 @@ of the sign-off run are in ``README.md``.
      - high
      - Input pair drains starve the modulated stage directly, matched area in the tail sources.
      - ``staircase``, ``step``
-     - Met at tt and at four corners. At ss_cold two conversions after over-range read 15 (``step``, all corners), cause not analysed yet.
+     - Met at tt and at four corners. In the last sign-off one code after a full-scale step
+       was wrong at ss_hot (``step``, all corners). The TDC flops keep part of their last
+       decision, and a buffered flop latch cleared it but is not in this release
+       (``doc/failures.md``).
    * - R7
      - A trim step of 0.6 ps at a starved node needs 25 to 50 aF, below any device.
      - high
@@ -74,20 +78,26 @@ of the sign-off run are in ``README.md``.
      - The trim bench searches at 27 C and 1.2 V and measures the offset at the corner on the
        same sample.
      - ``trim``
-     - Built but short. ``trim`` searches at 27 C and 1.2 V and measures at the corner on the same sample. Three tt samples gave -1.6, -0.4 and -0.6 mV after trim, and most other samples stop because a corner window is not bracketed (``doc/failures.md``).
+     - Built. ``trim`` searches at 27 C and 1.2 V and measures at the corner on the same
+       sample. At tt all 8 samples end within ±1.75 mV. The drift away from 27 C is now
+       visible: up to +6.25 mV at ff_hot, and at the ss corners most samples beyond ±8 mV
+       (``trim``, all corners, ``README.md``).
    * - R9
      - Inputs beyond full scale fold back or repeat a stale code.
      - medium
      - Floor current in each line, over-range flags force 0 or 15, a timeout edge clocks the
        flip-flops in every conversion.
      - ``overrange``, ``step``
-     - Met at tt and at four corners. At ss_cold the code-8 centre read 15 after each over-range step, two wrong codes (``overrange``, all corners), cause not analysed yet.
+     - Met at tt, ss_hot and ff_cold. One wrong code at ss_cold and one at ff_hot in the last
+       sign-off (``overrange``, all corners); the ff_hot code comes from the flops' memory of
+       their last decision (``doc/failures.md``).
    * - R10
      - Sign-off CPU time does not close at 10 CPU seconds a conversion.
      - high
      - Cost measured first, logic in ``d_cosim``, short benches, faults on short benches.
      - CI time per bench
-     - Open. About 14 CPU seconds a conversion in the sign-off run against the 3 planned, most of it in the TDC, and 75 minutes for the spec check on eight cores. The benches were cut to the conversions their figures need (``README.md``).
+     - Open. 12 to 20 CPU seconds a conversion against the 3 planned, most of it in the TDC,
+       and 103 minutes for the spec check on eight cores in the last sign-off (``README.md``).
    * - R11
      - 25 uA lines give 3 mV rms of noise, two trim steps.
      - medium
@@ -123,7 +133,10 @@ of the sign-off run are in ``README.md``.
      - the rebuilt amplifier's ``tracking_core`` run, ``ta``
      - Open in the converter. The rebuilt amplifier (latches on I_M, T_off as a difference of
        two stages) gave chord gains of 6.82 to 9.10 and a reset residue of at most 0.18 mV at
-       every corner, but it was not taken into the converter with the rebuilt chain.
+       every corner in the rebuilt tree. Put alone into the first cut's chain it gave 6.75 to
+       9.28 at every corner (``ta``, run outside the sign-off), but each conversion cost about
+       twice as much, which the sign-off's time cannot carry, so the first cut's amplifier ships
+       (``doc/failures.md``).
    * - R15
      - No MOS reference holds 7.5 mV over process: V_R moves about ±10 % between ss and ff.
      - high
@@ -152,8 +165,9 @@ of the sign-off run are in ``README.md``.
      - high
      - A budget of 12,000 CPU seconds, fewer conversions a run, solver settings checked once.
      - CI's time per bench
-     - Open. A conversion still costs 12 to 16 CPU seconds; the bench times of the sign-off run
-       are in ``README.md``.
+     - Open. 46,895 CPU seconds of runs in the last sign-off. The solver settings were
+       checked against reltol=1e-5 on ``ta`` at tt (chord gains up to 2.3 % high), and no
+       cheaper setting held the gains; the bench times are in ``README.md``.
    * - R19
      - Plain gate delay does not cancel, so the LSB goes as 1 + t_g / t_s, which drifts with
        temperature at ss.
@@ -174,16 +188,20 @@ of the sign-off run are in ``README.md``.
      - Two cycles an offset bit, offsets by short bisections, counts fixed from the measured
        cost of a conversion.
      - CI's time per bench
-     - Partly done. The offset search takes two cycles a bit and the procedure 37 to 41
-       conversions; the sum is still above the budget (``README.md``).
+     - Partly done. The offset search takes two cycles a bit, the second search tries only
+       the codes beside the first result, and the procedure takes 31 to 36 conversions in most
+       runs. The trim bench bisects its two offsets at the corner only. The sum is still
+       about four times the budget (``README.md``).
    * - R22
      - The LSB search was biased and moved the offset.
      - medium
      - Each bit reads both ends n times and is cleared when the mean span is below 14; the
        offset search runs again at the final LSB code.
      - ``tests/test_tester.py``; the model with noise (not built yet)
-     - Built in ``benches/tester/tester.sv`` and checked on a converter stand-in. The check with
-       noise on the model is not built yet.
+     - Built in ``benches/tester/tester.sv`` and checked on a converter stand-in
+       (``tests/test_tester.py``), including a trim step that follows the LSB code. The second
+       search tries the codes beside the first result. The check with noise on the model is not
+       built yet.
    * - R23
      - In ``wide`` mode the timeout came before the stop.
      - medium
@@ -218,9 +236,10 @@ of the sign-off run are in ``README.md``.
        pair's bias, and budget the latch offset through C_L / I.
      - ``trim`` with mismatch
      - Open. The first cut's latches ship, with their common mode reset to a replica each
-       conversion. Before trim the tt samples of the sign-off run measured -20.6 to +4.8 mV at
-       code 16, and one sample ran the search to code 31. The rebuilt latches (push-pull
-       separating current of six times the latch bias) were not taken into the converter.
+       conversion. Before trim the 8 tt samples of the last sign-off measured -26.7 to
+       +12.4 mV at code 16, and one sample ran the search to code 31. The rebuilt latches
+       (push-pull separating current of six times the latch bias) were not taken into the
+       converter.
    * - S3
      - Noise reverses one decision of a single search in about 9 % of parts near a half step,
        so the search can land two codes off while noiseless transients pass.

@@ -27,15 +27,17 @@ V_R does not follow the supply (0.23 to 0.45 % from 1.08 to 1.32 V) and falls by
 
 The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 
-1. Offset search in the logic. With `vcal_p` and `vcal_n` at the same level, `trim_start` starts a successive-approximation search from code 16. The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
+1. Offset search in the logic. With `vcal_p` half a nominal trim step (0.75 mV) above `vcal_n`, `trim_start` starts a successive-approximation search from code 16. The search keeps the highest code whose 7/8 transition lies below the inputs, so the half step centres the residue on zero. The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
 2. LSB search by the tester, bit 3 first. For each bit the tester converts at +52.5 mV and at -52.5 mV, the outer transitions of an ideal converter, and clears the bit when the mean span of the two codes is below 14.
-3. Offset search again, at the final LSB code.
+3. Offset search again, at the final LSB code. The LSB code moves a nulled offset by about one trim step, so the tester loads the codes on either side of the first result through `trim_load`, converts each once at the same inputs, and keeps the same rule. Where an end of the three still wins, it moves the three codes on and repeats.
 
-Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure takes 41 conversions at tt in the benches, with one read of each end.
+Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure takes 31 to 36 conversions in the benches, with one read of each end.
+
+The `trim` bench runs this procedure on each mismatch sample and then bisects, at the corner, the mid-scale transition at the code found (the offset after trim) and at code 16 (the offset before trim). The search error is the distance from the code found to the code with the least offset at the corner, taken with the step between those two codes.
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models. No layout has been drawn or extracted yet. Unless a line says otherwise, the figures come from the `signoff run signoff/necstep.toml` of one `.ci/run` in a clean clone of the committed sources, on this machine with eight cores.
+Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models. No layout has been drawn or extracted yet. Unless a line says otherwise, the figures come from the `signoff run signoff/necstep.toml` of one `.ci/run` in a clean clone of commit 0462bf6, on this machine with eight cores. The later commits change only `signoff/pending`, this file and `doc/`.
 
 The converter in this release is the first cut's chain with the rebuilt bias: the delay pair's tails and floors take I_R, the TDC and the timeout run on I_M, and the latches on I_G. Every conversion bench first runs the tester procedure at 27 C and 1.2 V on the corner's process, then converts at the corner with the two codes found.
 
@@ -44,50 +46,51 @@ The converter in this release is the first cut's chain with the rebuilt bias: th
 | V_R (mV), bias alone | 328.3 | 329.0 | 407.0 | 231.2 | 317.3 | `tracking_bias` (1) |
 | I_R at LSB codes 0 / 8 / 15 (uA a unit), bias alone | 8.82 / 10.03 / 11.08 | 7.96 / 9.03 / 9.96 | 9.72 / 11.08 / 12.27 | 7.20 / 8.15 / 8.98 | 9.47 / 10.81 / 11.97 | `tracking_bias` (1) |
 | I_M / I_G (uA a unit), bias alone | 10.00 / 10.08 | 8.07 / 9.91 | 8.24 / 6.31 | 11.99 / 15.52 | 12.34 / 10.46 | `tracking_bias` (1) |
-| codes found, offset / LSB | 16 / 10 | 15 / 6 | 15 / 6 | 16 / 12 | 16 / 12 | `staircase` |
+| codes found, offset / LSB | 17 / 10 | 17 / 6 | 17 / 6 | 17 / 13 | 17 / 13 | `staircase` |
 | TDC stage delay t_inv (ps) | 49.9 | (2) | (2) | (2) | 38.4 | `transfer` |
 | K at LSB code 8 (ps/mV) | 0.825 | 0.510 | 0.646 | 0.878 | 0.905 | `ta` |
 | amplifier chord gain, least / greatest up to 25 ps | 8.23 / 8.44 | 8.96 / 9.38 | 2.77 / 2.89 | 7.44 / 7.64 | 6.01 / 6.19 | `ta` |
-| LSB, trimmed / untrimmed at code 8 (mV) | 7.48 / 7.14 | (2) | (2) | (2) | 7.27 / 6.66 | `transfer` |
-| staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 7, 4 | 14, 12, 6 | 10, 2, 1 | 0, 0, 0 | `staircase` |
+| LSB, trimmed / untrimmed at code 8 (mV) | 7.50 / 7.14 | (2) | (2) | (2) | 7.41 / 6.66 | `transfer` |
+| staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 7, 4 | 14, 12, 6 | 9, 2, 1 | 0, 0, 0 | `staircase` |
 | staircase: steps where the code falls | 0 | 0 | 0 | 0 | 0 | `staircase` |
 | start-up after 1 us and 100 us ramps (us) | 0.06 | 0.48 | 0.44 | 0.16 | 0.03 | `startup` |
 | least phase margin of the bias loops (degrees) | 68.5 | 78.0 | 71.9 | 66.7 | 54.1 | `stability` |
 | over-range steps to ±0.5 V and back: wrong codes | 0 | 0 | 1 | 1 | 0 | `overrange` |
 | full-scale steps out of over-range: wrong codes | 0 | 1 | 0 | 0 | 0 | `step` |
 | input-referred noise, estimate from .noise (mV rms) | 1.54 | 2.18 | 1.82 | 1.40 | 1.24 | `noise` |
-| trim samples with figures, of 8 | 4 | 0 | 1 | 2 | 4 | `trim` |
-| offset after trim on those samples (mV) | -3.05 to -0.55 | | 3.44 | -3.94 to -2.44 | -4.05 to -1.44 | `trim` |
-| offset before trim on those samples (mV) | -20.6 to 4.8 | | 39.1 | -4.9 to -3.9 | -10.8 to 5.2 | `trim` |
-| search error on those samples (codes) | 1 | | 1 | 0 to 1 | 0 to 1 | `trim` |
+| trim samples with figures, of 8 | 8 | 1 | 2 | 8 | 8 | `trim` |
+| offset after trim (mV) | -1.75 to +0.75 | -1.75 | +4.25, +5.25 | -3.75 to +6.25 | -3.25 to +1.75 | `trim` |
+| samples within ±3 mV after trim | 8 | 1 | 0 | 5 | 7 | `trim` |
+| offset before trim, code 16 (mV) | -26.7 to +12.4 | -9.3 | -21.9 | -21.9 to +8.6 | -18.3 to +4.2 | `trim` |
+| search error against the optimum at the corner (codes) | 0 to 1 | 1 | 2 | 0 to 5 | 0 to 3 | `trim` |
+| trim step between the code found and code 16 (mV) | 1.18 to 1.66 | 2.52 | 1.74 | 0.94 to 1.52 | 0.79 to 1.57 | `trim` |
 
 (1) From `signoff sim signoff/necstep.toml tracking_bias` at each corner while the bias was designed; the sign-off runs only benches that a row reads.
 (2) Not measured: at ss_hot, ss_cold and ff_hot the outer transitions lay outside the transfer bench's windows (±8 mV around ±52.5 mV trimmed, ±18 mV untrimmed), so the LSB there is more than 15 % from 7.5 mV. The staircase shows the same spread.
 
-At tt every staircase code is exact and the LSB trim moves the LSB from 7.14 to 7.48 mV. At ff_cold the trimmed converter is exact too. At the ss corners the LSB search lowers the code to 6 at 27 C, and at 105 C and -40 C the LSB grows far beyond the trim's reach: K falls to 0.51 to 0.65 ps/mV while the first cut's TDC stage, a gate delay, slows by about half, and at ss_cold the first cut's amplifier gain falls to 2.8 (see `doc/failures.md`). The converter draws 0.439 mW at tt and 100 MS/s with the logic at transistor level (0.379 mW macro, 0.060 mW logic).
+At tt every staircase code is exact and the LSB trim moves the LSB from 7.14 to 7.50 mV. At ff_cold the trimmed converter is exact too. At the ss corners the LSB search lowers the code to 6 at 27 C, and at 105 C and -40 C the LSB grows far beyond the trim's reach: K falls to 0.51 to 0.65 ps/mV while the first cut's TDC stage, a gate delay, slows by about half, and at ss_cold the first cut's amplifier gain falls to 2.8 (see `doc/failures.md`). The converter draws 0.439 mW at tt and 100 MS/s with the logic at transistor level (0.379 mW macro, 0.060 mW logic).
 
-The trim bench gave figures on 11 of its 40 mismatch samples. The other 29 stopped when one of the tester's bisections was not bracketed, because `benches/converter.py` counts the tester's report of it as an error, also for the optional code-16 search. On the samples that did run, the search landed one code below the optimum with a residue of up to -4.0 mV, and a trace showed that the first cut's trim load remembers the code of the conversion before (`doc/failures.md`). The noise is an estimate from .noise of the delay pair and the first latch, not a transient figure, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The trim bench now gives figures on its mismatch samples wherever the offset stays in the corner run's window. At tt every sample ends within ±1.75 mV and within one code of its optimum, with steps of 1.2 to 1.7 mV. Away from 27 C and 1.2 V the offset drifts with the LSB spread: at ff_hot three samples and at ff_cold one end beyond ±3 mV, and at the ss corners most samples end beyond the corner run's ±8 mV window, so their offsets are not measured. One ss_cold corner run (sample 4) lost its operating point. The noise is an estimate from .noise of the delay pair and the first latch, not a transient figure, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-Against the first cut, moving the lines to I_R made the converter exact at ff_cold and brought the ff_hot staircase to one LSB, but one code after over-range at ff_hot and one after a full-scale step at ss_hot now come out wrong where the first cut had none; the cause has not been analysed.
-
+The TDC flops keep part of their last decision: the code-16 transition at tt moved by 1.9 mV between conversions that followed +40 mV and -40 mV inputs (`doc/failures.md`). The wrong code after over-range at ff_hot and after a full-scale step at ss_hot comes from this, since a buffered latch cleared both, but that latch stopped with a timestep error at ff_cold and is not in this release.
 
 ## Simulation cost
 
-One conversion of the whole macro costs 12 to 16 CPU seconds, 2,800 to 4,000 Newton iterations at 3 to 5 ms each with trapezoidal integration, a 50 ps step limit, KLU and trtol at 1 (which ngspice forces with the `d_cosim` logic present). The sign-off of the `.ci/run` above took 6,406 s of wall time in its spec check on eight cores, and its runs took, from the time stamps of their folders:
+One conversion of the whole macro costs 12 to 20 CPU seconds, 2,800 to 4,000 Newton iterations at 3 to 5 ms each, with trapezoidal integration, a 50 ps step limit, KLU and trtol at 1, which ngspice forces with the `d_cosim` logic present. The settings were checked on `ta` at tt against reltol=1e-5: the chord gains came out up to 2.3 % higher, not within the 1 % aimed at, and xtrtol of 3, 7 or 15 moved them by up to 13 %, so no cheaper setting is used. The sign-off of the `.ci/run` above took 6,180 s of wall time in its spec check on eight cores, and its runs took, from the time stamps of their folders:
 
 | Bench | Runs | Conversions a run | Each (s) | Total (s) |
 |---|---|---|---|---|
-| `trim` | 40 | about 60 (procedure and home offsets 48, corner offsets 15) | 687 to 1063 | 36,898 |
-| `transfer` | 5 | about 70 (procedure 41, four bisections 28) | 921 to 1010 | 4,837 |
-| `staircase` | 5 | about 60 (procedure 41, levels 18) | 709 to 776 | 3,756 |
-| `ta` | 5 | 12 | 146 to 201 | 893 |
-| `overrange` | 5 | 10 | 141 to 194 | 821 |
-| `step` | 5 | 9 | 118 to 164 | 713 |
-| `power` | 1 | 13, logic at transistor level | 344 | 344 |
-| `startup`, `stability`, `noise` | 15 | | 1 to 7 | 58 |
-| sum | 81 | | | 48,319 |
+| `trim` | 40 | procedure 31 to 51, corner offsets 14 to 15 | 720 to 1053 | 34,320 |
+| `transfer` | 5 | procedure 31 to 36, four bisections 32 | 1031 to 1119 | 5,364 |
+| `staircase` | 5 | procedure 31 to 36, levels 19 | 794 to 885 | 4,264 |
+| `ta` | 5 | 12 | 173 to 216 | 954 |
+| `overrange` | 5 | 10 | 136 to 176 | 754 |
+| `step` | 5 | 9 | 125 to 171 | 750 |
+| `power` | 1 | 13, logic at transistor level | 416 | 416 |
+| `startup`, `stability`, `noise` | 15 | | 2 to 9 | 73 |
+| sum | 81 | | | 46,895 |
 
-That is four times the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and every conversion bench of the procedure runs longer than 10 minutes. The sign-off lands on an eight-core machine only. `signoff/pending` carries this as `sign_off_budget`.
+That is about four times the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and every run of the trim, staircase and transfer benches takes longer than 10 minutes. The sign-off lands on an eight-core machine only. `signoff/pending` carries this as `sign_off_budget`. The local second offset search brought the procedure from 41 to 31 conversions in most runs, and the trim bench's offsets are now bisected at the corner only.
 
 ## Crossed corners
 
