@@ -31,7 +31,7 @@ The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 2. LSB search by the tester, bit 3 first. For each bit the tester converts at +52.5 mV and at -52.5 mV, the outer transitions of an ideal converter, and clears the bit when the mean span of the two codes is below 14.
 3. Offset search again, at the final LSB code. The LSB code moves a nulled offset by about one trim step, so the tester loads the codes on either side of the first result through `trim_load`, converts each once at the same inputs, and keeps the same rule. Where an end of the three still wins, it moves the three codes on and repeats.
 
-Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure takes 31 to 36 conversions in the benches, with one read of each end.
+Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure takes 31 to 51 conversions in the benches (31 or 36 in most runs), with one read of each end.
 
 The `trim` bench runs this procedure on each mismatch sample and then bisects, at the corner, the mid-scale transition at the code found (the offset after trim) and at code 16 (the offset before trim). The search error is the distance from the code found to the code with the least offset at the corner, taken with the step between those two codes.
 
