@@ -68,6 +68,8 @@ The first whole-converter staircase took 398 s for 19 conversions at tt (about 2
 
 Fix: trapezoidal integration with a 50 ps step limit and KLU, which moved the amplifier output skews by at most 1.7 ps (0.035 t_inv) against gear with a 10 ps limit and cut the time by about 40 %. The TDC and the amplifier were then reduced in device count.
 
+A later split on a short staircase at tt (8.6 conversions, gear integration, xtrtol 7, a 200 ps step limit) took 114 CPU seconds for the whole macro, 76 s with the flops' NAND latches taken out and 56 s with the fifteen flops taken out. The flops carry half of the time and their stacked latches a third, more than their share of devices, while the PSP model's evaluation takes about three quarters of all the time. A TDC with fewer flop devices and no stacked latch nodes is where the budget must come from.
+
 ## Co-simulation cannot be reset or shared
 
 A second `tran` after `reset` hung in the Icarus co-simulation, and a second Icarus `d_cosim` in the same run refused to start ("This VVP simulation has already run and can not be reused").
