@@ -94,9 +94,9 @@ def tester_body(root, arguments, searches, steps, procedure, cal, saves=(), afte
     ])
 
 
-def procedure_body(root, searches=(), steps=5):
+def procedure_body(root):
     arguments = ["+procedure=1", f"+outer={OUTER_MV}", f"+hold={HOLD_MV}", "+reads=1", "+settle=0", "+warmup=2"]
-    return tester_body(root, arguments, list(searches), steps, True, cal=True)
+    return tester_body(root, arguments, [], 5, True, cal=True)
 
 
 def stored_body(root, offset_code, lsb_code, searches, steps, cal, saves=(), after=()):
@@ -178,9 +178,12 @@ class Context:
     def at_corner(self, name, body):
         return run(self.folder, name, deck(f"necstep {name}", self.header, self.netlist, body))
 
+    def procedure(self):
+        return codes_of(self.at_search("procedure", procedure_body(self.root)))
+
 
 def staircase(context):
-    offset_code, lsb_code = codes_of(context.at_search("procedure", procedure_body(context.root)))
+    offset_code, lsb_code = context.procedure()
     values = context.at_corner("staircase", staircase_body(offset_code, lsb_code))
     figures_out = figures.staircase(values)
     figures_out.update(offset_code=offset_code, lsb_code=lsb_code)
@@ -194,7 +197,7 @@ TRANSFER_STEPS = 6
 
 
 def transfer(context):
-    offset_code, lsb_code = codes_of(context.at_search("procedure", procedure_body(context.root)))
+    offset_code, lsb_code = context.procedure()
     searches = [
         Search("first_mv", -OUTER_MV - TRIMMED_WINDOW_MV, -OUTER_MV + TRIMMED_WINDOW_MV, 1),
         Search("last_mv", OUTER_MV - TRIMMED_WINDOW_MV, OUTER_MV + TRIMMED_WINDOW_MV, 15),
@@ -231,7 +234,7 @@ def reference_window(offset_code):
 
 
 def trim(context):
-    offset_code, lsb_code = codes_of(context.at_search("procedure", procedure_body(context.root)))
+    offset_code, lsb_code = context.procedure()
     reference, low, high = reference_window(offset_code)
     corner = context.at_corner("offsets", stored_body(context.root, offset_code, lsb_code, [
         Search("landed_mv", -LANDED_WINDOW_MV, LANDED_WINDOW_MV, 8),
