@@ -142,7 +142,7 @@ Fix: this release converts with the first cut's delay pair, amplifier, TDC and c
 
 ## Faster solver settings moved the amplifier
 
-With the logic in `d_cosim` ngspice sets trtol to 1. On the ta bench at tt with the rebuilt blocks, xtrtol = 7 cut the Newton iterations from 51,300 to 29,500 but moved the amplifier's output for its smallest input by 4 % and the chord gain of a symmetric pair by 8 %, and xtrtol = 3 moved them by 10 % and 7 %. A maximum step of 200 ps in place of 50 ps saved nothing (50,700 iterations). The conversion benches keep trtol at 1 and the 50 ps step.
+With the logic in `d_cosim` ngspice sets trtol to 1. On the ta bench at tt with the rebuilt blocks, xtrtol = 7 cut the Newton iterations from 51,300 to 29,500 but moved the amplifier's output for its smallest input by 4 % and the chord gain of a symmetric pair by 8 %, and xtrtol = 3 moved them by 10 % and 7 %. A maximum step of 200 ps in place of 50 ps saved nothing (50,700 iterations). The conversion benches keep trtol at 1 and the 50 ps step. A later check on the first cut's amplifier at tt against reltol=1e-5 found the sign-off's own settings up to 2.3 % high in chord gain, and gear integration with xtrtol of 3, 7 or 15 up to 13 % off, and the rebuilt amplifier in the first cut's chain moved by up to 7 % with xtrtol = 7, so both amplifiers still need trtol at 1.
 
 ## Rebuilt chain: K against the TDC stage, with the pair on the node
 
