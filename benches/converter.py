@@ -5,9 +5,17 @@ The first ngspice run takes the corner's header at 27 C and 1.2 V and runs the t
 of benches/tester/tester.sv on that process (and mismatch sample). The second run converts at the
 corner with the two codes it found. Both runs take the same header, so the same seed draws the
 same sample.
+
+A part is trimmed once and keeps its codes at every temperature and supply, so the hot and cold
+corners of one process, and the staircase and transfer benches, share one procedure run in a
+sign-off: its deck differs between them only in the corner's comment and the netlist's path.
 """
+import fcntl
+import hashlib
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
 
@@ -21,6 +29,9 @@ HOLD_MV = 0.75
 UNTRIMMED_LSB = 8
 MIDDLE = 16
 PROCEDURE_CONVERSIONS = 60
+# step limit of the transient: the codes and the bisected transitions at tt came out the same
+# with 50 ps, and the runs took about 5 % less time (doc/failures.md, solver settings)
+MAX_STEP = "500p"
 
 # a co-simulation that cannot load only warns in ngspice, so its messages count as errors
 COSIM_FAILURE = r"(?im)^\s*error|unable to open input file|mismatched xspice/co-simulator|^tester: "
@@ -87,7 +98,7 @@ def tester_body(root, arguments, searches, steps, procedure, cal, saves=(), afte
         ".save " + " ".join(["v(finished)", "v(level)", *saves]),
         ".control",
         "stop when v(finished) > 0.5",
-        f"tran 50p {stop}n",
+        f"tran 50p {stop}n 0 {MAX_STEP}",
         *after,
         "quit",
         ".endc",
@@ -123,12 +134,66 @@ def run(folder, name, text):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(log)
-    if result.returncode != 0 or re.search(COSIM_FAILURE, log):
+    return values_of(name, log, result.returncode)
+
+
+def values_of(name, log, returncode=0):
+    if returncode != 0 or re.search(COSIM_FAILURE, log):
         raise BenchError(f"{name} failed, see {name}.log")
     try:
         return figures.read_values(log)
     except figures.FigureError as error:
         raise BenchError(f"{name}: {error}") from None
+
+
+# files that a procedure deck reads besides its netlist, relative to the project's root
+PROCEDURE_INPUTS = ("benches/harness.inc", "benches/tester.inc", "build/tester/tester_cosim.vvp",
+                    "build/logic/necstep.vvp", "build/logic/logic_model.inc")
+
+
+def procedure_key(root, text, netlist):
+    """Digest of what a procedure run simulates: the deck and the netlist without their comment
+    lines (which name the corner and the bench), the deck's include of the netlist without its
+    path, and the files that the deck reads."""
+    def uncommented(content):
+        return "\n".join(line for line in content.splitlines() if not line.startswith("*")).encode()
+
+    digest = hashlib.sha256()
+    digest.update(uncommented(text.replace(netlist, "NETLIST")))
+    with open(netlist) as handle:
+        digest.update(uncommented(handle.read()))
+    for path in [os.path.join(root, name) for name in PROCEDURE_INPUTS]:
+        with open(path, "rb") as handle:
+            digest.update(handle.read())
+    return digest.hexdigest()[:24]
+
+
+def run_shared(folder, name, text, store, key):
+    """run(), or the values of an equal run that another bench of this sign-off has made.
+
+    Runs that want the same key wait for the first to end. A failed run leaves nothing behind,
+    so the next one runs it again and fails on its own."""
+    os.makedirs(store, exist_ok=True)
+    stored = os.path.join(store, key + ".log")
+    with open(os.path.join(store, key + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.exists(stored):
+            values = run(folder, name, text)
+            shutil.copy(os.path.join(folder, name + ".log"), stored + ".part")
+            with open(os.path.join(store, key + ".origin"), "w") as handle:
+                handle.write(folder + "\n")
+            os.replace(stored + ".part", stored)
+            return values
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(text)
+    shutil.copy(stored, os.path.join(folder, name + ".log"))
+    with open(os.path.join(store, key + ".origin")) as handle:
+        origin = handle.read().strip()
+    with open(os.path.join(folder, name + ".origin"), "w") as handle:
+        handle.write(f"{name}.log was run in {origin}, whose deck differs only in comments and "
+                     "the netlist's path\n")
+    with open(stored) as handle:
+        return values_of(name, handle.read())
 
 
 def need(values, name):
@@ -171,15 +236,17 @@ class Context:
             self.header = handle.read()
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.search_header = at_search_conditions(self.header)
-
-    def at_search(self, name, body):
-        return run(self.folder, name, deck(f"necstep {name}", self.search_header, self.netlist, body))
+        # one store for all benches of the sign-off: SIGNOFF_DIR is <spec>/<bench>/<point>
+        self.store = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(self.folder))),
+                                  "shared_procedures")
 
     def at_corner(self, name, body):
         return run(self.folder, name, deck(f"necstep {name}", self.header, self.netlist, body))
 
     def procedure(self):
-        return codes_of(self.at_search("procedure", procedure_body(self.root)))
+        text = deck("necstep procedure", self.search_header, self.netlist, procedure_body(self.root))
+        key = procedure_key(self.root, text, self.netlist)
+        return codes_of(run_shared(self.folder, "procedure", text, self.store, key))
 
 
 def staircase(context):
@@ -220,10 +287,12 @@ def transfer(context):
 
 # The offsets are bisected at the corner only: the landed code in a fixed window, and code 16
 # (or 17 where the search landed on 16) in a window from the nominal trim steps, which widens
-# with the distance because a step may lie anywhere from 0.75 to 2.25 mV.
-LANDED_WINDOW_MV = 8.0
+# with the distance because a step may lie anywhere from 0.75 to 2.25 mV. The landed window of
+# +-16 mV in six steps keeps the 0.5 mV grid of the +-8 mV window in five, and holds the offsets
+# that drift out of +-8 mV away from 27 C and 1.2 V.
+LANDED_WINDOW_MV = 16.0
 NOMINAL_STEP_MV = 1.5
-CORNER_STEPS = 5
+CORNER_STEPS = 6
 
 
 def reference_window(offset_code):
@@ -264,6 +333,8 @@ def main(argv):
     except (BenchError, figures.FigureError, OSError, KeyError) as error:
         print(f"converter.py: {error}", file=sys.stderr)
         return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures.print_figures(result)
     return 0
 

@@ -12,25 +12,28 @@ module necstep_logic (
   output logic        trim_done
 );
 
-  logic       flag_pos;
-  logic       flag_neg;
-  logic [3:0] count;
+  logic        flag_pos;
+  logic        flag_neg;
+  logic [15:1] therm_q;
+  logic [3:0]  count;
 
-  // The over-range flags are reset with the amplifier during the low phase, so they are
-  // taken on the falling edge. The thermometer is held by the flip-flops' latches until
-  // the next stop edge and is taken on the rising edge.
+  // The flip-flops hold their decisions only until the reset phase clears them, and the
+  // amplifier's over-range flags are reset with them, so all are taken on the falling
+  // edge, which starts the reset phase.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       flag_pos <= 1'b0;
       flag_neg <= 1'b0;
+      therm_q  <= '0;
     end else begin
       flag_pos <= over_pos;
       flag_neg <= over_neg;
+      therm_q  <= therm;
     end
   end
 
   therm_decode decode (
-    .therm    (therm),
+    .therm    (therm_q),
     .over_pos (flag_pos),
     .over_neg (flag_neg),
     .count    (count)

@@ -114,10 +114,10 @@ def test_clean_log_passes():
 
 
 @pytest.mark.parametrize("landed, reference, low, high", [
-    (28, 16, -35.0, -1.0),
-    (4, 16, 1.0, 35.0),
-    (16, 17, -7.25, 10.25),
-    (15, 16, -7.25, 10.25),
+    (28, 16, -43.0, 7.0),
+    (4, 16, -7.0, 43.0),
+    (16, 17, -15.25, 18.25),
+    (15, 16, -15.25, 18.25),
 ])
 def test_reference_window_follows_the_trim_steps(landed, reference, low, high):
     assert converter.reference_window(landed) == pytest.approx((reference, low, high))
@@ -126,3 +126,81 @@ def test_reference_window_follows_the_trim_steps(landed, reference, low, high):
 def test_unbracketed_report_is_no_failure():
     log = "Circuit: offsets\nnot bracketed: reference_mv, from -35.000 to -1.000 mV\nlanded_mv = 0.4\n"
     assert not converter.re.search(converter.COSIM_FAILURE, log)
+
+
+@pytest.fixture
+def procedure_root(tmp_path):
+    for name in converter.PROCEDURE_INPUTS:
+        path = tmp_path / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"contents of {name}\n")
+    for corner in ("ss_hot", "ss_cold"):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "cells.spice").write_text(f"* The cells of bench {corner}\n.subckt necstep\n.ends\n")
+    return tmp_path
+
+
+def procedure_deck(root, corner, seed=1, temp=27):
+    header = f"* {corner} sample 1\n.option seed={seed}\n.temp {temp}\n.param vdd=1.2\n"
+    return converter.deck("necstep procedure", header, str(root / corner / "cells.spice"), "tran 50p 10n")
+
+
+def test_procedure_key_ignores_corner_name_and_path(procedure_root):
+    keys = [converter.procedure_key(str(procedure_root), procedure_deck(procedure_root, corner),
+                                    str(procedure_root / corner / "cells.spice"))
+            for corner in ("ss_hot", "ss_cold")]
+    assert keys[0] == keys[1]
+
+
+@pytest.mark.parametrize("change", ["seed", "temp", "netlist", "input"])
+def test_procedure_key_follows_what_is_simulated(procedure_root, change):
+    netlist = str(procedure_root / "ss_cold" / "cells.spice")
+    before = converter.procedure_key(str(procedure_root), procedure_deck(procedure_root, "ss_cold"), netlist)
+    text = procedure_deck(procedure_root, "ss_cold", seed=2 if change == "seed" else 1,
+                          temp=-40 if change == "temp" else 27)
+    if change == "netlist":
+        (procedure_root / "ss_cold" / "cells.spice").write_text(".subckt necstep\nr1 a b 1\n.ends\n")
+    if change == "input":
+        (procedure_root / "build/tester/tester_cosim.vvp").write_text("another tester\n")
+    assert converter.procedure_key(str(procedure_root), text, netlist) != before
+
+
+def test_shared_run_simulates_once(procedure_root, monkeypatch):
+    calls = []
+
+    def fake_run(folder, name, text):
+        calls.append(folder)
+        (pathlib.Path(folder) / (name + ".log")).write_text("offset_code = 17\nlsb_code = 10\n")
+        return {"offset_code": 17.0, "lsb_code": 10.0}
+
+    monkeypatch.setattr(converter, "run", fake_run)
+    store = str(procedure_root / "store")
+    first = converter.run_shared(str(procedure_root / "ss_hot"), "procedure", "deck", store, "k1")
+    second = converter.run_shared(str(procedure_root / "ss_cold"), "procedure", "deck", store, "k1")
+    assert first == second == {"offset_code": 17.0, "lsb_code": 10.0}
+    assert calls == [str(procedure_root / "ss_hot")]
+    assert (procedure_root / "ss_cold" / "procedure.log").read_text().startswith("offset_code = 17")
+    assert "ss_hot" in (procedure_root / "ss_cold" / "procedure.origin").read_text()
+    converter.run_shared(str(procedure_root / "ss_cold"), "procedure", "deck", store, "k2")
+    assert len(calls) == 2
+
+
+def test_shared_run_keeps_no_failure(procedure_root, monkeypatch):
+    def failing_run(folder, name, text):
+        raise converter.BenchError(f"{name} failed")
+
+    monkeypatch.setattr(converter, "run", failing_run)
+    store = str(procedure_root / "store")
+    for corner in ("ss_hot", "ss_cold"):
+        with pytest.raises(converter.BenchError):
+            converter.run_shared(str(procedure_root / corner), "procedure", "deck", store, "k1")
+    assert not (procedure_root / "store" / "k1.log").exists()
+
+
+def test_reused_garbled_log_fails(procedure_root):
+    store = procedure_root / "store"
+    store.mkdir()
+    (store / "k1.log").write_text("offset_code = 17\nlsb_code = 10\nerror: cosim did not load\n")
+    (store / "k1.origin").write_text("elsewhere\n")
+    with pytest.raises(converter.BenchError):
+        converter.run_shared(str(procedure_root / "ss_cold"), "procedure", "deck", str(store), "k1")
