@@ -29,9 +29,6 @@ HOLD_MV = 0.75
 UNTRIMMED_LSB = 8
 MIDDLE = 16
 PROCEDURE_CONVERSIONS = 60
-# step limit of the transient: the codes and the bisected transitions at tt came out the same
-# with 50 ps, and the runs took about 5 % less time (doc/failures.md, solver settings)
-MAX_STEP = "500p"
 
 # a co-simulation that cannot load only warns in ngspice, so its messages count as errors
 COSIM_FAILURE = r"(?im)^\s*error|unable to open input file|mismatched xspice/co-simulator|^tester: "
@@ -98,7 +95,7 @@ def tester_body(root, arguments, searches, steps, procedure, cal, saves=(), afte
         ".save " + " ".join(["v(finished)", "v(level)", *saves]),
         ".control",
         "stop when v(finished) > 0.5",
-        f"tran 50p {stop}n 0 {MAX_STEP}",
+        f"tran 50p {stop}n",
         *after,
         "quit",
         ".endc",

@@ -12,8 +12,7 @@ bsource_p source_p 0 v=0.7+v(level)/2
 bsource_n source_n 0 v=0.7-v(level)/2
 
 .save v(code) v(level)
-* 500 ps step limit as in benches/converter.py (MAX_STEP)
-.tran 50p 106n 0 500p
+.tran 50p 106n
 
 .meas tran code00 find v(code) at=45n
 .meas tran code01 find v(code) at=55n

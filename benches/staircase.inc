@@ -14,8 +14,7 @@ bsource_p source_p 0 v=0.7+v(level)/2
 bsource_n source_n 0 v=0.7-v(level)/2
 
 .save v(code) v(level)
-* 500 ps step limit as in benches/converter.py (MAX_STEP)
-.tran 50p 196n 0 500p
+.tran 50p 196n
 
 * conversion n starts at 10n ns and its code is registered at the next rising edge
 .meas tran code00 find v(code) at=45n

@@ -33,7 +33,9 @@ The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 
 Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure takes 31 to 51 conversions in the benches (31 or 36 in most runs), with one read of each end.
 
-The `trim` bench runs this procedure on each mismatch sample and then bisects, at the corner, the mid-scale transition at the code found (the offset after trim) and at code 16 (the offset before trim). The search error is the distance from the code found to the code with the least offset at the corner, taken with the step between those two codes.
+The `trim` bench runs this procedure on each mismatch sample and then bisects, at the corner, the mid-scale transition at the code found (the offset after trim, within ±16 mV in 0.5 mV steps) and at code 16 (the offset before trim). The search error is the distance from the code found to the code with the least offset at the corner, taken with the step between those two codes.
+
+A part is trimmed once and keeps its codes at every temperature, so in one sign-off the hot and cold corners of a process share one procedure run, and so do `staircase` and `transfer`: `benches/converter.py` keys each procedure deck by its text and netlist without their comments, runs the first of a key, lets the others wait for it, and copies its log into their folders with a `procedure.origin` note. A sign-off thus runs 3 procedures for the two converter benches and 24 for the 40 trim runs.
 
 ## Results
 

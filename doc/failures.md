@@ -192,6 +192,14 @@ A ratioed latch set by two PMOS devices from the strongarm outputs cut the conve
 
 The NAND latch behind each TDC strongarm (eight devices with two stacked nodes a side) was replaced by one small inverter on each strongarm output. The inverters load both outputs alike whatever was decided last, and q holds its decision only while the flop's clock is high, so the logic now registers the thermometer on the falling edge of `clk`, with the over-range flags, before the reset phase precharges the flops. On the `overrange` deck at tt (one run outside the sign-off, one thread, 106 ns) the run took 125 CPU s against 135 s, with the same codes. With the 500 ps step limit of the next note, the over-range run at ff_hot then gave no wrong code (8, 15, 15, 8, 0, 0, 8, where the NAND latch gave one), at ss_cold it kept its one, and the `step` deck at ss_cold now reads 6 for its first low reference and 7 after the high step, where the NAND latch read 7 both times: that level sits on a transition at ss_cold, so any memory left in the chain decides it. The staircase at tt stayed exact, and the synthesised logic grew by 15 flip-flops (0.128 mW against 0.060 mW at tt, `power`).
 
-The earliest sampling edge leaves a margin that the first cut's amplifier meets: at ss_cold its last flop decision settled 3.9 ns after the rising edge in an over-range conversion, 1.2 ns before the falling edge. The clock generator's timeout fires 5.05 ns after the rising edge at ss_cold, after the falling edge, so it no longer backs up a missing stop edge there; the first cut's amplifier gave its stop edge in every conversion traced (ss_cold and ff_hot, over-range included). The rebuilt amplifier, put into this chain once more, did not: at ss_hot its outputs came 3.9 to 4.2 ns after the rising edge, the flops decided after the falling edge, and the codes read 0 at +48.75 mV and at the over-range reference (`step`, `overrange`, run outside the sign-off, both with a 50 ps and a 500 ps step limit). On `ta` with a 500 ps step limit it still met both gain rows at every corner (6.82 / 7.21 at ss_cold, 8.86 / 9.26 at ss_hot, 7.81 / 8.19 at tt).
+The earliest sampling edge leaves a margin that the first cut's amplifier meets: at ss_cold its last flop decision settled 3.9 ns after the rising edge in an over-range conversion, 1.2 ns before the falling edge. The clock generator's timeout fires 5.05 ns after the rising edge at ss_cold, after the falling edge, so it no longer backs up a missing stop edge there; in the over-range run traced at ss_cold the first cut's amplifier gave its stop edge in every conversion, the latest at 2.74 ns. At ff_hot the stop edge was missing in the positive over-range conversions, and the timeout clocked the flops at 3.0 ns, with their decisions settled at 3.24 ns. ss_hot and ff_cold were not traced. The rebuilt amplifier, put into this chain once more, did not: at ss_hot its outputs came 3.9 to 4.2 ns after the rising edge, the flops decided after the falling edge, and the codes read 0 at +48.75 mV and at the over-range reference (`step`, `overrange`, run outside the sign-off, both with a 50 ps and a 500 ps step limit). On `ta` with a 500 ps step limit it still met both gain rows at every corner (6.82 / 7.21 at ss_cold, 8.86 / 9.26 at ss_hot, 7.81 / 8.19 at tt).
 
 Fix: the inverter flop ships with the first cut's amplifier. The rebuilt amplifier needs the timeout of the plan (R23), started from the amplifier's first output, and a sampling edge after its regeneration; neither is built.
+
+## Step limit of the code benches
+
+The conversion benches judged by their codes (`staircase`, `transfer`, `trim`, `overrange`, `step`) have the 50 ps step limit that ngspice takes from the print step, so the quiet parts of each conversion run in 50 ps steps. With a 500 ps limit the `overrange` deck at tt took 106 CPU s against 125 s with the same codes, while the tester runs gained only about 5 % (procedure at tt 444 s against 465 s, run beside five others). The codes of `staircase` and the four bisected transitions of `transfer` at tt came out the same with both limits (`signoff sim`, outside the sign-off). Against reltol=1e-5, both with the 500 ps limit at tt, the procedure found the same codes (17 and 10), every staircase code stayed exact and the transfer's transitions moved by at most 0.25 mV (0.03 LSB); reltol=1e-5 cost 1.6 times the CPU time. On `ta` the 500 ps limit moved the chord gains at tt by up to 2.3 % on the first cut's amplifier.
+
+The sign-off of commit 3bc9369, which had the 500 ps limit, then lost one of its 40 trim runs: the corner run of ff_hot sample 4 stopped with "timestep too small" 72 ns in. The same deck ran to the end with a 200 ps or a 50 ps limit and gave the same two offsets (-2.25 and -5.92 mV).
+
+Fix: every bench keeps the 50 ps limit. The few percent that the larger limit saved in the tester runs do not pay for a run that may stop.
