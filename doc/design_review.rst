@@ -62,9 +62,10 @@ of the sign-off run are in ``README.md``.
      - high
      - Input pair drains starve the modulated stage directly, matched area in the tail sources.
      - ``staircase``, ``step``
-     - Met at tt and at four corners. In the last sign-off one code after a full-scale step
-       was wrong at ss_hot (``step``, all corners). The TDC flops keep part of their last
-       decision, and a buffered flop latch cleared it but is not in this release
+     - Met at tt and at three corners. In the last sign-off one code after a full-scale step
+       was wrong at ss_hot and one at ss_cold (``step``, all corners). At the ss corners the
+       bench's levels sit near transitions of the large LSB, so what is left of the chain's
+       memory decides them; the TDC flop's latch, one source of that memory, is gone
        (``doc/failures.md``).
    * - R7
      - A trim step of 0.6 ps at a starved node needs 25 to 50 aF, below any device.
@@ -79,25 +80,29 @@ of the sign-off run are in ``README.md``.
        same sample.
      - ``trim``
      - Built. ``trim`` searches at 27 C and 1.2 V and measures at the corner on the same
-       sample. At tt all 8 samples end within ±1.75 mV. The drift away from 27 C is now
-       visible: up to +6.25 mV at ff_hot, and at the ss corners most samples beyond ±8 mV
-       (``trim``, all corners, ``README.md``).
+       sample, and the hot and cold corners of a process share the one search, as a part
+       does. At tt all 8 samples end within -1.25 to +0.75 mV and at ff_cold within ±3 mV.
+       The drift away from 27 C is visible: up to +6.25 mV at ff_hot, and at the ss corners
+       most samples beyond ±16 mV (``trim``, all corners, ``README.md``).
    * - R9
      - Inputs beyond full scale fold back or repeat a stale code.
      - medium
      - Floor current in each line, over-range flags force 0 or 15, a timeout edge clocks the
        flip-flops in every conversion.
      - ``overrange``, ``step``
-     - Met at tt, ss_hot and ff_cold. One wrong code at ss_cold and one at ff_hot in the last
-       sign-off (``overrange``, all corners); the ff_hot code comes from the flops' memory of
-       their last decision (``doc/failures.md``).
+     - Met at every corner but ss_cold, where one code was wrong in the last sign-off
+       (``overrange``, all corners). The wrong code at ff_hot went with the TDC flop's latch.
+       The timeout fires 5.05 ns into the conversion at ss_cold, after the falling edge on
+       which the logic now takes the flops, so there it backs up no missing stop edge
+       (``doc/failures.md``).
    * - R10
      - Sign-off CPU time does not close at 10 CPU seconds a conversion.
      - high
      - Cost measured first, logic in ``d_cosim``, short benches, faults on short benches.
      - CI time per bench
-     - Open. 12 to 20 CPU seconds a conversion against the 3 planned, most of it in the TDC,
-       and 103 minutes for the spec check on eight cores in the last sign-off (``README.md``).
+     - Open. 12 to 16 CPU seconds a conversion against the 3 planned, most of it in the TDC,
+       and 62 minutes for the spec check on eight cores in the last sign-off, 26,461 CPU
+       seconds of runs (``README.md``).
    * - R11
      - 25 uA lines give 3 mV rms of noise, two trim steps.
      - medium
@@ -136,7 +141,9 @@ of the sign-off run are in ``README.md``.
        every corner in the rebuilt tree. Put alone into the first cut's chain it gave 6.75 to
        9.28 at every corner (``ta``, run outside the sign-off), but each conversion cost about
        twice as much, which the sign-off's time cannot carry, so the first cut's amplifier ships
-       (``doc/failures.md``).
+       (``doc/failures.md``). Put in once more with the latch-free TDC flop, it met the gain
+       rows again but answered too late at ss_hot for the falling edge on which the logic
+       takes the flops, and codes read 0 (``step``, ``overrange``, run outside the sign-off).
    * - R15
      - No MOS reference holds 7.5 mV over process: V_R moves about ±10 % between ss and ff.
      - high
@@ -165,9 +172,12 @@ of the sign-off run are in ``README.md``.
      - high
      - A budget of 12,000 CPU seconds, fewer conversions a run, solver settings checked once.
      - CI's time per bench
-     - Open. 46,895 CPU seconds of runs in the last sign-off. The solver settings were
+     - Open. 26,461 CPU seconds of runs in the last sign-off. The solver settings were
        checked against reltol=1e-5 on ``ta`` at tt (chord gains up to 2.3 % high), and no
-       cheaper setting held the gains; the bench times are in ``README.md``.
+       cheaper setting held the gains. On ``staircase`` and ``transfer`` at tt, reltol=1e-5
+       kept the codes and moved the transitions by at most 0.03 LSB, checked with a 500 ps step
+       limit that was dropped afterwards because it stopped one trim run; the check was not
+       repeated with the 50 ps limit that ships. The bench times are in ``README.md``.
    * - R19
      - Plain gate delay does not cancel, so the LSB goes as 1 + t_g / t_s, which drifts with
        temperature at ss.
@@ -189,9 +199,10 @@ of the sign-off run are in ``README.md``.
        cost of a conversion.
      - CI's time per bench
      - Partly done. The offset search takes two cycles a bit, the second search tries only
-       the codes beside the first result, and the procedure takes 31 to 36 conversions in most
-       runs. The trim bench bisects its two offsets at the corner only. The sum is still
-       about four times the budget (``README.md``).
+       the codes beside the first result, and the procedure takes 31 to 36 conversions. The
+       trim bench bisects its two offsets at the corner only, and a sign-off runs each distinct
+       procedure once (27 in place of 50). The sum, 26,461 CPU seconds, is still more than
+       twice the budget (``README.md``).
    * - R22
      - The LSB search was biased and moved the offset.
      - medium
@@ -209,7 +220,8 @@ of the sign-off run are in ``README.md``.
        later on I_R, with a backstop from the clock.
      - ``stretch`` (not built yet)
      - Open. The rebuilt clock generator did this (16.5 to 24.3 stage delays), but the first
-       cut's timeout ships.
+       cut's timeout ships. It fires 5.05 ns after the rising edge at ss_cold, after the
+       falling edge on which the logic now takes the flops (``doc/failures.md``).
    * - R24
      - No row showed the bias's feedback loops stable.
      - medium

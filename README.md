@@ -31,7 +31,7 @@ The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 2. LSB search by the tester, bit 3 first. For each bit the tester converts at +52.5 mV and at -52.5 mV, the outer transitions of an ideal converter, and clears the bit when the mean span of the two codes is below 14.
 3. Offset search again, at the final LSB code. The LSB code moves a nulled offset by about one trim step, so the tester loads the codes on either side of the first result through `trim_load`, converts each once at the same inputs, and keeps the same rule. Where an end of the three still wins, it moves the three codes on and repeats.
 
-Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure takes 31 to 51 conversions in the benches (31 or 36 in most runs), with one read of each end.
+Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure took 31 to 36 conversions in the benches of the last sign-off (31 in most runs), with one read of each end.
 
 The `trim` bench runs this procedure on each mismatch sample and then bisects, at the corner, the mid-scale transition at the code found (the offset after trim, within ±16 mV in 0.5 mV steps) and at code 16 (the offset before trim). The search error is the distance from the code found to the code with the least offset at the corner, taken with the step between those two codes.
 
@@ -39,9 +39,9 @@ A part is trimmed once and keeps its codes at every temperature, so in one sign-
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models. No layout has been drawn or extracted yet. Unless a line says otherwise, the figures come from the `signoff run signoff/necstep.toml` of one `.ci/run` in a clean clone of commit 0462bf6, on this machine with eight cores. The later commits change only `signoff/pending`, this file and `doc/`.
+Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models. No layout has been drawn or extracted yet. Unless a line says otherwise, the figures come from the `signoff run signoff/necstep.toml` of one `.ci/run` in a clean clone of commit 5619bcf, on this machine with eight cores. The later commits change only `signoff/pending`, this file and `doc/`.
 
-The converter in this release is the first cut's chain with the rebuilt bias: the delay pair's tails and floors take I_R, the TDC and the timeout run on I_M, and the latches on I_G. Every conversion bench first runs the tester procedure at 27 C and 1.2 V on the corner's process, then converts at the corner with the two codes found.
+The converter in this release is the first cut's chain with the rebuilt bias: the delay pair's tails and floors take I_R, the TDC and the timeout run on I_M, and the latches on I_G. The TDC's flip-flops are strongarm sense amplifiers with a small inverter on each output and no latch behind them, so the logic registers their thermometer on the falling edge of `clk`, together with the over-range flags, before the reset phase clears them. Every conversion bench first runs the tester procedure at 27 C and 1.2 V on the corner's process, then converts at the corner with the two codes found.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
@@ -50,53 +50,55 @@ The converter in this release is the first cut's chain with the rebuilt bias: th
 | I_M / I_G (uA a unit), bias alone | 10.00 / 10.08 | 8.07 / 9.91 | 8.24 / 6.31 | 11.99 / 15.52 | 12.34 / 10.46 | `tracking_bias` (1) |
 | codes found, offset / LSB | 17 / 10 | 17 / 6 | 17 / 6 | 17 / 13 | 17 / 13 | `staircase` |
 | TDC stage delay t_inv (ps) | 49.9 | (2) | (2) | (2) | 38.4 | `transfer` |
-| K at LSB code 8 (ps/mV) | 0.825 | 0.510 | 0.646 | 0.878 | 0.905 | `ta` |
-| amplifier chord gain, least / greatest up to 25 ps | 8.23 / 8.44 | 8.96 / 9.38 | 2.77 / 2.89 | 7.44 / 7.64 | 6.01 / 6.19 | `ta` |
-| LSB, trimmed / untrimmed at code 8 (mV) | 7.50 / 7.14 | (2) | (2) | (2) | 7.41 / 6.66 | `transfer` |
-| staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 7, 4 | 14, 12, 6 | 9, 2, 1 | 0, 0, 0 | `staircase` |
+| K at LSB code 8 (ps/mV) | 0.825 | 0.511 | 0.645 | 0.880 | 0.905 | `ta` |
+| amplifier chord gain, least / greatest up to 25 ps | 8.22 / 8.34 | 8.97 / 9.44 | 2.77 / 2.90 | 7.52 / 7.66 | 5.98 / 6.20 | `ta` |
+| LSB, trimmed / untrimmed at code 8 (mV) | 7.46 / 7.10 | (2) | (2) | (2) | 7.36 / 6.62 | `transfer` |
+| staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 8, 4 | 14, 12, 6 | 9, 2, 1 | 0, 0, 0 | `staircase` |
 | staircase: steps where the code falls | 0 | 0 | 0 | 0 | 0 | `staircase` |
 | start-up after 1 us and 100 us ramps (us) | 0.06 | 0.48 | 0.44 | 0.16 | 0.03 | `startup` |
 | least phase margin of the bias loops (degrees) | 68.5 | 78.0 | 71.9 | 66.7 | 54.1 | `stability` |
-| over-range steps to ±0.5 V and back: wrong codes | 0 | 0 | 1 | 1 | 0 | `overrange` |
-| full-scale steps out of over-range: wrong codes | 0 | 1 | 0 | 0 | 0 | `step` |
+| over-range steps to ±0.5 V and back: wrong codes | 0 | 0 | 1 | 0 | 0 | `overrange` |
+| full-scale steps out of over-range: wrong codes | 0 | 1 | 1 | 0 | 0 | `step` |
 | input-referred noise, estimate from .noise (mV rms) | 1.54 | 2.18 | 1.82 | 1.40 | 1.24 | `noise` |
-| trim samples with figures, of 8 | 8 | 1 | 2 | 8 | 8 | `trim` |
-| offset after trim (mV) | -1.75 to +0.75 | -1.75 | +4.25, +5.25 | -3.75 to +6.25 | -3.25 to +1.75 | `trim` |
-| samples within ±3 mV after trim | 8 | 1 | 0 | 5 | 7 | `trim` |
-| offset before trim, code 16 (mV) | -26.7 to +12.4 | -9.3 | -21.9 | -21.9 to +8.6 | -18.3 to +4.2 | `trim` |
-| search error against the optimum at the corner (codes) | 0 to 1 | 1 | 2 | 0 to 5 | 0 to 3 | `trim` |
-| trim step between the code found and code 16 (mV) | 1.18 to 1.66 | 2.52 | 1.74 | 0.94 to 1.52 | 0.79 to 1.57 | `trim` |
+| trim samples with an offset after trim, of 8 | 8 | 5 | 1 | 8 | 8 | `trim` |
+| offset after trim (mV) | -1.25 to +0.75 | -7.25 to +11.75 | +13.25 | -3.75 to +6.25 | -2.75 to +0.25 | `trim` |
+| samples within ±3 mV after trim | 8 | 1 | 0 | 6 | 8 | `trim` |
+| offset before trim, code 16 (mV) | -24.6 to +15.4 | -9.8 (1 sample) | +39.5 (1 sample) | -20.4 to +8.9 | -17.0 to +6.2 | `trim` |
+| search error against the optimum at the corner (codes) | 0 to 1 | 0 (1 sample) | 6 (1 sample) | 0 to 5 | 0 to 3 | `trim` |
+| trim step between the code found and code 16 (mV) | 1.35 to 1.87 | 4.04 (1 sample) | 2.19 (1 sample) | 0.80 to 1.40 | 0.88 to 1.25 | `trim` |
 
 (1) From `signoff sim signoff/necstep.toml tracking_bias` at each corner while the bias was designed; the sign-off runs only benches that a row reads.
 (2) Not measured: at ss_hot, ss_cold and ff_hot the outer transitions lay outside the transfer bench's windows (±8 mV around ±52.5 mV trimmed, ±18 mV untrimmed), so the LSB there is more than 15 % from 7.5 mV. The staircase shows the same spread.
 
-At tt every staircase code is exact and the LSB trim moves the LSB from 7.14 to 7.50 mV. At ff_cold the trimmed converter is exact too. At the ss corners the LSB search lowers the code to 6 at 27 C, and at 105 C and -40 C the LSB grows far beyond the trim's reach: K falls to 0.51 to 0.65 ps/mV while the first cut's TDC stage, a gate delay, slows by about half, and at ss_cold the first cut's amplifier gain falls to 2.8 (see `doc/failures.md`). The converter draws 0.439 mW at tt and 100 MS/s with the logic at transistor level (0.379 mW macro, 0.060 mW logic).
+At tt every staircase code is exact and the LSB trim moves the LSB from 7.10 to 7.46 mV. At ff_cold the trimmed converter is exact too. At the ss corners the LSB search lowers the code to 6 at 27 C, and at 105 C and -40 C the LSB grows far beyond the trim's reach: K falls to 0.51 to 0.65 ps/mV while the first cut's TDC stage, a gate delay, slows by about half, and at ss_cold the first cut's amplifier gain falls to 2.8 (see `doc/failures.md`). The converter draws 0.512 mW at tt and 100 MS/s with the logic at transistor level (0.385 mW macro, 0.128 mW logic); the logic's share doubled with the 15 flip-flops that now register the thermometer.
 
-The trim bench now gives figures on its mismatch samples wherever the offset stays in the corner run's window. At tt every sample ends within ±1.75 mV and within one code of its optimum, with steps of 1.2 to 1.7 mV. Away from 27 C and 1.2 V the offset drifts with the LSB spread: at ff_hot three samples and at ff_cold one end beyond ±3 mV, and at the ss corners most samples end beyond the corner run's ±8 mV window, so their offsets are not measured. One ss_cold corner run (sample 4) lost its operating point. The noise is an estimate from .noise of the delay pair and the first latch, not a transient figure, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The trim bench gives figures on its mismatch samples wherever the offset stays in the corner run's ±16 mV window. At tt every sample ends within -1.25 to +0.75 mV and within one code of its optimum, with steps of 1.35 to 1.87 mV, and at ff_cold all eight end within ±3 mV, though up to three codes from their optimum. Away from 27 C and 1.2 V the offset drifts with the LSB spread: at ff_hot two samples end beyond ±3 mV (+6.25 and -3.75 mV), at ss_hot three samples and at ss_cold seven lie beyond ±16 mV, and where the code-16 search was not bracketed the offset before trim, the step and the search error are not measured. Every one of the 40 trim runs ran to its end. The noise is an estimate from .noise of the delay pair and the first latch, not a transient figure, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
-The TDC flops keep part of their last decision: the code-16 transition at tt moved by 1.9 mV between conversions that followed +40 mV and -40 mV inputs (`doc/failures.md`). The wrong code after over-range at ff_hot and after a full-scale step at ss_hot comes from this, since a buffered latch cleared both, but that latch stopped with a timestep error at ff_cold and is not in this release.
+The first cut's NAND latch behind each TDC flop kept part of its last decision (the code-16 transition at tt moved by 1.9 mV between conversions that followed +40 mV and -40 mV inputs, `doc/failures.md`). With the inverter flop the wrong code after over-range at ff_hot is gone. One wrong code stays after over-range at ss_cold, and after a full-scale step at ss_hot and, new with this flop, at ss_cold: at the ss corners the LSB is so large that the bench's levels, the code centres of a 7.5 mV LSB, sit near transitions, where what is left of the chain's memory decides the code. The memory left with the inverter flop was not measured on its own.
 
 ## Simulation cost
 
-One conversion of the whole macro costs 12 to 20 CPU seconds, 2,800 to 4,000 Newton iterations at 3 to 5 ms each, with trapezoidal integration, a 50 ps step limit, KLU and trtol at 1, which ngspice forces with the `d_cosim` logic present. The settings were checked on `ta` at tt against reltol=1e-5: the chord gains came out up to 2.3 % higher, not within the 1 % aimed at, and xtrtol of 3, 7 or 15 moved them by up to 13 %, so no cheaper setting is used. The sign-off of the `.ci/run` above took 6,180 s of wall time in its spec check on eight cores, and its runs took, from the time stamps of their folders:
+One conversion of the whole macro costs 12 to 16 CPU seconds in a sign-off, with eight runs on eight cores: the procedure took 404 to 483 s for its 31 conversions and 2 warm-ups, the trim bench's corner runs 210 to 252 s for 17 conversions, and the transfer's bisections 517 s for 32. Alone on the machine a conversion at tt costs about 12 s (one `overrange` run of 106 ns, 125 CPU s). The runs use trapezoidal integration, reltol 1e-4, a 50 ps step limit, KLU and trtol at 1, which ngspice forces with the `d_cosim` logic present. The settings were checked on `ta` at tt against reltol=1e-5: the chord gains came out up to 2.3 % higher, not within the 1 % aimed at, and xtrtol of 3, 7 or 15 moved them by up to 13 %, so no cheaper setting is used; a 500 ps step limit, tried on the code benches, stopped one trim run (`doc/failures.md`).
 
-| Bench | Runs | Conversions a run | Each (s) | Total (s) |
-|---|---|---|---|---|
-| `trim` | 40 | procedure 31 to 51, corner offsets 14 to 15 | 720 to 1053 | 34,320 |
-| `transfer` | 5 | procedure 31 to 36, four bisections 32 | 1031 to 1119 | 5,364 |
-| `staircase` | 5 | procedure 31 to 36, levels 19 | 794 to 885 | 4,264 |
-| `ta` | 5 | 12 | 173 to 216 | 954 |
-| `overrange` | 5 | 10 | 136 to 176 | 754 |
-| `step` | 5 | 9 | 125 to 171 | 750 |
-| `power` | 1 | 13, logic at transistor level | 416 | 416 |
-| `startup`, `stability`, `noise` | 15 | | 2 to 9 | 73 |
-| sum | 81 | | | 46,895 |
+Against the last release the sign-off's runs took 44 % less CPU time. Most of it comes from running each distinct procedure once (3 for `staircase` and `transfer` in place of 10, 24 for `trim` in place of 40); the TDC flop without its latch took about 7 % off a conversion. The sign-off of the `.ci/run` above took 3,713 s of wall time in its spec check on eight cores (the whole `.ci/run` 62 minutes), and its runs took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own time for the others:
 
-That is about four times the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and every run of the trim, staircase and transfer benches takes longer than 10 minutes. The sign-off lands on an eight-core machine only. `signoff/pending` carries this as `sign_off_budget`. The local second offset search brought the procedure from 41 to 31 conversions in most runs, and the trim bench's offsets are now bisected at the corner only.
+| Bench | Runs | Procedures run | Conversions a run | Each (s) | Total (s) |
+|---|---|---|---|---|---|
+| `trim` | 40 | 24 | procedure 31 to 36 where run, corner offsets 17 | 114 to 688 | 17,949 |
+| `transfer` | 5 | 1 | procedure 31 where run, four bisections 32 | 467 to 983 | 2,975 |
+| `staircase` | 5 | 2 | procedure 31 where run, levels 19 | 288 to 780 | 2,480 |
+| `ta` | 5 | | 12 | 166 to 208 | 951 |
+| `overrange` | 5 | | 10 | 156 to 186 | 846 |
+| `step` | 5 | | 9 | 134 to 161 | 750 |
+| `power` | 1 | | 13, logic at transistor level | 440 | 440 |
+| `startup`, `stability`, `noise` | 15 | | | 2 to 8 | 70 |
+| sum | 81 | 27 | | | 26,461 |
+
+For the trim runs that stopped on an unbracketed search, which print no `cpu_s`, the time is taken from the time stamps of their decks and logs. That is still more than twice the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and the longest trim, staircase and transfer runs take 11 to 16 minutes, over the 10 minutes aimed at. `signoff/pending` carries this as `sign_off_budget`.
 
 ## Crossed corners
 
-The block benches were also run once, outside CI, at the crossings that the locked corners leave out (`make crossed`, schematic). Each crossing names the MOS corner, the supply, the temperature and the passives.
+The block benches were also run once, outside CI, at the crossings that the locked corners leave out (`make crossed`, schematic). These runs were made before the TDC flop lost its latch and were not repeated; of their figures only the amplifier's gains and K come from a bench with the TDC in it. Each crossing names the MOS corner, the supply, the temperature and the passives.
 
 | Figure | ff, 1.08 V, 105 C, bcs | ss, 1.32 V, -40 C, wcs | tt, wcs | tt, bcs | ss, 1.08 V, 105 C, bcs | ff, 1.32 V, -40 C, wcs | Bench |
 |---|---|---|---|---|---|---|---|
@@ -129,7 +131,7 @@ A second version of the chain was built on the plan's tracking rules: one starve
 | 2 / g_m share of Rs_eff | 0.38 | 0.35 | 0.28 | 0.47 | 0.36 |
 | K / (t_inv / 60 mV), third delay pair | 1.02 | 0.91 | 1.06 | 1.04 | 1.08 |
 
-The amplifier met the gain rows at every corner and the third delay pair's K followed its bench's TDC stage within 10 %, but the TDC stage stayed half plain delay, which alone moves the LSB by -7 to +15 % from 27 C, and the chain did not convert at tt when the blocks were joined (ten of the sixteen staircase codes wrong). `doc/failures.md` gives the causes, and the blocks remain in the repository's history.
+The amplifier met the gain rows at every corner and the third delay pair's K followed its bench's TDC stage within 10 %, but the TDC stage stayed half plain delay, which alone moves the LSB by -7 to +15 % from 27 C, and the chain did not convert at tt when the blocks were joined (ten of the sixteen staircase codes wrong). `doc/failures.md` gives the causes, and the blocks remain in the repository's history. The rebuilt amplifier was also put alone into this release's chain once more: it met both gain rows on `ta` at every corner (6.82 / 7.21 at ss_cold, 8.86 / 9.26 at ss_hot, with a 500 ps step limit), but at ss_hot its outputs came 3.9 to 4.2 ns after the rising edge of `clk`, the flops decided after the falling edge on which the logic takes them, and codes read 0 at +48.75 mV (`step`, `overrange`, run outside the sign-off). It needs the timeout of the plan (R23) and a later sampling edge.
 
 ## Getting started
 

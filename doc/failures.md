@@ -190,7 +190,7 @@ A ratioed latch set by two PMOS devices from the strongarm outputs cut the conve
 
 ## Flop latch removed, rebuilt amplifier too slow for it
 
-The NAND latch behind each TDC strongarm (eight devices with two stacked nodes a side) was replaced by one small inverter on each strongarm output. The inverters load both outputs alike whatever was decided last, and q holds its decision only while the flop's clock is high, so the logic now registers the thermometer on the falling edge of `clk`, with the over-range flags, before the reset phase precharges the flops. On the `overrange` deck at tt (one run outside the sign-off, one thread, 106 ns) the run took 125 CPU s against 135 s, with the same codes. With the 500 ps step limit of the next note, the over-range run at ff_hot then gave no wrong code (8, 15, 15, 8, 0, 0, 8, where the NAND latch gave one), at ss_cold it kept its one, and the `step` deck at ss_cold now reads 6 for its first low reference and 7 after the high step, where the NAND latch read 7 both times: that level sits on a transition at ss_cold, so any memory left in the chain decides it. The staircase at tt stayed exact, and the synthesised logic grew by 15 flip-flops (0.128 mW against 0.060 mW at tt, `power`).
+The NAND latch behind each TDC strongarm (eight devices with two stacked nodes a side) was replaced by one small inverter on each strongarm output. The inverters load both outputs alike whatever was decided last, and q holds its decision only while the flop's clock is high, so the logic now registers the thermometer on the falling edge of `clk`, with the over-range flags, before the reset phase precharges the flops. On the `overrange` deck at tt (one run outside the sign-off, one thread, 106 ns) the run took 125 CPU s against 135 s, with the same codes. With the 500 ps step limit of the next note, the over-range run at ff_hot then gave no wrong code (8, 15, 15, 8, 0, 0, 8, where the NAND latch gave one), at ss_cold it kept its one, and the `step` deck at ss_cold now reads 6 for its first low reference and 7 after the high step, where the NAND latch read 7 both times: that level sits on a transition at ss_cold, so any memory left in the chain decides it. The sign-offs of commits 3bc9369 (500 ps limit) and 5619bcf (50 ps limit) gave these same codes, and equal codes in both benches at every corner. The staircase at tt stayed exact, and the synthesised logic grew by 15 flip-flops (0.128 mW against 0.060 mW at tt, `power`).
 
 The earliest sampling edge leaves a margin that the first cut's amplifier meets: at ss_cold its last flop decision settled 3.9 ns after the rising edge in an over-range conversion, 1.2 ns before the falling edge. The clock generator's timeout fires 5.05 ns after the rising edge at ss_cold, after the falling edge, so it no longer backs up a missing stop edge there; in the over-range run traced at ss_cold the first cut's amplifier gave its stop edge in every conversion, the latest at 2.74 ns. At ff_hot the stop edge was missing in the positive over-range conversions, and the timeout clocked the flops at 3.0 ns, with their decisions settled at 3.24 ns. ss_hot and ff_cold were not traced. The rebuilt amplifier, put into this chain once more, did not: at ss_hot its outputs came 3.9 to 4.2 ns after the rising edge, the flops decided after the falling edge, and the codes read 0 at +48.75 mV and at the over-range reference (`step`, `overrange`, run outside the sign-off, both with a 50 ps and a 500 ps step limit). On `ta` with a 500 ps step limit it still met both gain rows at every corner (6.82 / 7.21 at ss_cold, 8.86 / 9.26 at ss_hot, 7.81 / 8.19 at tt).
 
