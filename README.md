@@ -78,7 +78,7 @@ The first cut's NAND latch behind each TDC flop kept part of its last decision (
 
 ## Simulation cost
 
-One conversion of the whole macro costs 12 to 16 CPU seconds in a sign-off, with eight runs on eight cores: the procedure took 404 to 483 s for its 31 conversions and 2 warm-ups, the trim bench's corner runs 210 to 252 s for 17 conversions, and the transfer's bisections 517 s for 32. Alone on the machine a conversion at tt costs about 12 s (one `overrange` run of 106 ns, 125 CPU s). The runs use trapezoidal integration, reltol 1e-4, a 50 ps step limit, KLU and trtol at 1, which ngspice forces with the `d_cosim` logic present. The settings were checked on `ta` at tt against reltol=1e-5: the chord gains came out up to 2.3 % higher, not within the 1 % aimed at, and xtrtol of 3, 7 or 15 moved them by up to 13 %, so no cheaper setting is used; a 500 ps step limit, tried on the code benches, stopped one trim run (`doc/failures.md`).
+One conversion of the whole macro costs 12 to 16 CPU seconds in a sign-off, with eight runs on eight cores: the procedure took 404 to 483 s for its 31 conversions and 2 warm-ups, the trim bench's corner runs 210 to 252 s for 17 conversions, and the transfer's bisections 517 s for 32. Alone on the machine a conversion at tt costs about 12 s (one `overrange` run of 106 ns, 125 CPU s). The runs use trapezoidal integration, reltol 1e-4, a 50 ps step limit, KLU and trtol at 1, which ngspice forces with the `d_cosim` logic present. The settings were checked on `ta` at tt against reltol=1e-5: the chord gains came out up to 2.3 % higher, not within the 1 % aimed at, and xtrtol of 3, 7 or 15 moved them by up to 13 %, so no cheaper setting is used; a 500 ps step limit, tried on the code benches, stopped one trim run (`doc/failures.md`). On `staircase` and `transfer` at tt, reltol=1e-5 kept the procedure's codes and every staircase code, and moved the transfer's transitions by at most 0.25 mV (0.03 LSB).
 
 Against the last release the sign-off's runs took 44 % less CPU time. Most of it comes from running each distinct procedure once (3 for `staircase` and `transfer` in place of 10, 24 for `trim` in place of 40); the TDC flop without its latch took about 7 % off a conversion. The sign-off of the `.ci/run` above took 3,713 s of wall time in its spec check on eight cores (the whole `.ci/run` 62 minutes), and its runs took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own time for the others:
 
@@ -94,7 +94,7 @@ Against the last release the sign-off's runs took 44 % less CPU time. Most of it
 | `startup`, `stability`, `noise` | 15 | | | 2 to 8 | 70 |
 | sum | 81 | 27 | | | 26,461 |
 
-For the trim runs that stopped on an unbracketed search, which print no `cpu_s`, the time is taken from the time stamps of their decks and logs. That is still more than twice the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and the longest trim, staircase and transfer runs take 11 to 16 minutes, over the 10 minutes aimed at. `signoff/pending` carries this as `sign_off_budget`.
+For the runs that stopped on an unbracketed search (`transfer` at ss_hot, ss_cold and ff_hot, and 10 trim runs), which print no `cpu_s`, the time is taken from the time stamps of their decks and logs. That is still more than twice the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and the longest trim, staircase and transfer runs take 11 to 16 minutes, over the 10 minutes aimed at. `signoff/pending` carries this as `sign_off_budget`.
 
 ## Crossed corners
 

@@ -202,4 +202,4 @@ The conversion benches judged by their codes (`staircase`, `transfer`, `trim`, `
 
 The sign-off of commit 3bc9369, which had the 500 ps limit, then lost one of its 40 trim runs: the corner run of ff_hot sample 4 stopped with "timestep too small" 72 ns in. The same deck ran to the end with a 200 ps or a 50 ps limit and gave the same two offsets (-2.25 and -5.92 mV).
 
-Fix: every bench keeps the 50 ps limit. The few percent that the larger limit saved in the tester runs do not pay for a run that may stop.
+Fix: every bench keeps the 50 ps limit. The few percent that the larger limit saved in the tester runs do not pay for a run that may stop. The reltol=1e-5 check was repeated with the 50 ps limit at tt (`signoff sim` of commit 5619bcf with reltol=1e-5): the same codes 17 and 10, every staircase code exact, the transfer's transitions at -51.875 and +52.375 mV against -51.875 and +52.625 mV in the sign-off (0.03 LSB), and the untrimmed LSB the same.
