@@ -123,14 +123,18 @@ def staircase_body(offset_code, lsb_code):
     return f".param trim_code={offset_code} lsb_code={lsb_code}\n.include benches/staircase.inc"
 
 
-def run(folder, name, text):
-    path = os.path.join(folder, name + ".sp")
+def write(folder, file_name, text):
+    path = os.path.join(folder, file_name)
     with open(path, "w") as handle:
         handle.write(text)
+    return path
+
+
+def run(folder, name, text):
+    path = write(folder, name + ".sp", text)
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
+    write(folder, name + ".log", log)
     return values_of(name, log, result.returncode)
 
 
@@ -177,20 +181,18 @@ def run_shared(folder, name, text, store, key):
         if not os.path.exists(stored):
             values = run(folder, name, text)
             shutil.copy(os.path.join(folder, name + ".log"), stored + ".part")
-            with open(os.path.join(store, key + ".origin"), "w") as handle:
-                handle.write(folder + "\n")
+            write(store, key + ".origin", folder + "\n")
             os.replace(stored + ".part", stored)
             return values
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(text)
-    shutil.copy(stored, os.path.join(folder, name + ".log"))
+    write(folder, name + ".sp", text)
+    with open(stored) as handle:
+        log = handle.read()
+    write(folder, name + ".log", log)
     with open(os.path.join(store, key + ".origin")) as handle:
         origin = handle.read().strip()
-    with open(os.path.join(folder, name + ".origin"), "w") as handle:
-        handle.write(f"{name}.log was run in {origin}, whose deck differs only in comments and "
-                     "the netlist's path\n")
-    with open(stored) as handle:
-        return values_of(name, handle.read())
+    write(folder, name + ".origin", f"{name}.log was run in {origin}, whose deck differs only in "
+                                    "comments and the netlist's path\n")
+    return values_of(name, log)
 
 
 def need(values, name):
