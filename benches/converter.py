@@ -5,17 +5,10 @@ The first ngspice run takes the corner's header at 27 C and 1.2 V and runs the t
 of benches/tester/tester.sv on that process (and mismatch sample). The second run converts at the
 corner with the two codes it found. Both runs take the same header, so the same seed draws the
 same sample.
-
-A part is trimmed once and keeps its codes at every temperature and supply, so the hot and cold
-corners of one process, and the staircase and transfer benches, share one procedure run in a
-sign-off: its deck differs between them only in the corner's comment and the netlist's path.
 """
-import fcntl
-import hashlib
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 
@@ -147,54 +140,6 @@ def values_of(name, log, returncode=0):
         raise BenchError(f"{name}: {error}") from None
 
 
-# files that a procedure deck reads besides its netlist, relative to the project's root
-PROCEDURE_INPUTS = ("benches/harness.inc", "benches/tester.inc", "build/tester/tester_cosim.vvp",
-                    "build/logic/necstep.vvp", "build/logic/logic_model.inc")
-
-
-def procedure_key(root, text, netlist):
-    """Digest of what a procedure run simulates: the deck and the netlist without their comment
-    lines (which name the corner and the bench), the deck's include of the netlist without its
-    path, and the files that the deck reads."""
-    def uncommented(content):
-        return "\n".join(line for line in content.splitlines() if not line.startswith("*")).encode()
-
-    digest = hashlib.sha256()
-    digest.update(uncommented(text.replace(netlist, "NETLIST")))
-    with open(netlist) as handle:
-        digest.update(uncommented(handle.read()))
-    for path in [os.path.join(root, name) for name in PROCEDURE_INPUTS]:
-        with open(path, "rb") as handle:
-            digest.update(handle.read())
-    return digest.hexdigest()[:24]
-
-
-def run_shared(folder, name, text, store, key):
-    """run(), or the values of an equal run that another bench of this sign-off has made.
-
-    Runs that want the same key wait for the first to end. A failed run leaves nothing behind,
-    so the next one runs it again and fails on its own."""
-    os.makedirs(store, exist_ok=True)
-    stored = os.path.join(store, key + ".log")
-    with open(os.path.join(store, key + ".lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not os.path.exists(stored):
-            values = run(folder, name, text)
-            shutil.copy(os.path.join(folder, name + ".log"), stored + ".part")
-            write(store, key + ".origin", folder + "\n")
-            os.replace(stored + ".part", stored)
-            return values
-    write(folder, name + ".sp", text)
-    with open(stored) as handle:
-        log = handle.read()
-    write(folder, name + ".log", log)
-    with open(os.path.join(store, key + ".origin")) as handle:
-        origin = handle.read().strip()
-    write(folder, name + ".origin", f"{name}.log was run in {origin}, whose deck differs only in "
-                                    "comments and the netlist's path\n")
-    return values_of(name, log)
-
-
 def need(values, name):
     try:
         return figures.need(values, name)
@@ -235,17 +180,13 @@ class Context:
             self.header = handle.read()
         self.netlist = os.environ["SIGNOFF_NETLIST"]
         self.search_header = at_search_conditions(self.header)
-        # one store for all benches of the sign-off: SIGNOFF_DIR is <spec>/<bench>/<point>
-        self.store = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(self.folder))),
-                                  "shared_procedures")
 
     def at_corner(self, name, body):
         return run(self.folder, name, deck(f"necstep {name}", self.header, self.netlist, body))
 
     def procedure(self):
         text = deck("necstep procedure", self.search_header, self.netlist, procedure_body(self.root))
-        key = procedure_key(self.root, text, self.netlist)
-        return codes_of(run_shared(self.folder, "procedure", text, self.store, key))
+        return codes_of(run(self.folder, "procedure", text))
 
 
 def staircase(context):

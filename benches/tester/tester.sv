@@ -18,7 +18,7 @@ module tester (
   output logic signed [13:0] level
 );
 
-  localparam int MAX_SEARCHES = 4;
+  localparam int MAX_SEARCHES = 16;
   localparam int MAX_CONVERSIONS = 512;
   localparam real UNIT_MV = 1.0 / 64.0;
   localparam int LANDED = -1;
