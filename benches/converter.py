@@ -22,6 +22,7 @@ HOLD_MV = 0.75
 UNTRIMMED_LSB = 8
 MIDDLE = 16
 PROCEDURE_CONVERSIONS = 60
+LEVEL_STEP_MV = 7.5
 
 # a co-simulation that cannot load only warns in ngspice, so its messages count as errors
 COSIM_FAILURE = r"(?im)^\s*error|unable to open input file|mismatched xspice/co-simulator|^tester: "
@@ -61,21 +62,21 @@ class Search:
                 f"+lsb{index}={self.lsb}", f"+name{index}_{self.name}"]
 
 
-def conversions(searches, steps, procedure):
+def conversions(searches, steps, procedure, levels=0):
     """Upper bound of the conversions a tester run takes, for the length of the transient."""
     groups = 1 + len({search.lsb for search in searches})
-    count = 2 + (PROCEDURE_CONVERSIONS if procedure else 0)
+    count = 2 + (PROCEDURE_CONVERSIONS if procedure else 0) + (levels + 4 if levels else 0)
     count += steps * max(2, len(searches)) + 4 * groups
     return count
 
 
-def tester_body(root, arguments, searches, steps, procedure, cal, saves=(), after=()):
+def tester_body(root, arguments, searches, steps, procedure, cal, saves=(), after=(), levels=0):
     for index, search in enumerate(searches):
         arguments += search.arguments(index)
     arguments += [f"+searches={len(searches)}", f"+steps={steps}"]
     quoted = ", ".join(f'"{argument}"' for argument in [f"{root}/build/tester/tester_cosim.vvp"] + arguments)
     driven, idle = ("source_cal", "source") if cal else ("source", "source_cal")
-    stop = 10 * (conversions(searches, steps, procedure) + 2)
+    stop = 10 * (conversions(searches, steps, procedure, levels) + 2)
     return "\n".join([
         ".include benches/harness.inc",
         ".include benches/tester.inc",
@@ -100,9 +101,14 @@ def procedure_body(root):
     return tester_body(root, arguments, [], 5, True, cal=True)
 
 
-def stored_body(root, offset_code, lsb_code, searches, steps, cal, saves=(), after=()):
+def stored_body(root, offset_code, lsb_code, searches, steps, cal, saves=(), after=(), levels=0):
+    """A run at stored codes: first, with levels, that many code centres one LSB apart, then the
+    searches."""
     arguments = [f"+offset_code={offset_code}", f"+lsb_code={lsb_code}", "+settle=1", "+warmup=2"]
-    return tester_body(root, arguments, list(searches), steps, False, cal=cal, saves=saves, after=after)
+    if levels:
+        arguments += [f"+levels={levels}", f"+level_step={LEVEL_STEP_MV}"]
+    return tester_body(root, arguments, list(searches), steps, False, cal=cal, saves=saves, after=after,
+                       levels=levels)
 
 
 # stage delay of the chain, over ten stages of the first conversion
@@ -189,12 +195,26 @@ class Context:
         return codes_of(run(self.folder, "procedure", text))
 
 
+# outer transitions after the staircase, within about 23 % of their ideal places
+STAIRCASE_WINDOW_MV = 12.0
+STAIRCASE_STEPS = 5
+LEVELS = 16
+
+
 def staircase(context):
     offset_code, lsb_code = context.procedure()
-    values = context.at_corner("staircase", staircase_body(offset_code, lsb_code))
-    figures_out = figures.staircase(values)
-    figures_out.update(offset_code=offset_code, lsb_code=lsb_code)
-    return figures_out
+    searches = [Search("first_mv", -OUTER_MV - STAIRCASE_WINDOW_MV, -OUTER_MV + STAIRCASE_WINDOW_MV, 1),
+                Search("last_mv", OUTER_MV - STAIRCASE_WINDOW_MV, OUTER_MV + STAIRCASE_WINDOW_MV, 15)]
+    values = context.at_corner("staircase", stored_body(context.root, offset_code, lsb_code, searches,
+                                                        STAIRCASE_STEPS, cal=False, levels=LEVELS))
+    result = figures.staircase(values)
+    result.update(offset_code=offset_code, lsb_code=lsb_code)
+    if "first_mv" in values and "last_mv" in values:
+        result.update(figures.transfer(values))
+    else:
+        print("converter.py: an outer transition lies outside its window, so lsb_mv is not measured",
+              file=sys.stderr)
+    return result
 
 
 # outer transitions at the corner: trimmed within about 10 %, untrimmed within about 30 %

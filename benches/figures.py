@@ -74,7 +74,14 @@ def transfer(values):
     }
 
 
+# the amplifier rows hold over a +-25 ps input
+REACH_PS = 25.0
+
+
 def ta(values):
+    """Chord gains of the symmetric input pairs whose measured skews lie within +-25 ps, and the
+    chord at 25 ps itself, interpolated between the pairs on either side of it. A run in which no
+    pair reaches 25 ps has not shown the range and fails."""
     skews = {}
     for name in values:
         match = re.fullmatch(r"(in|out)_([pm])(\d+)", name)
@@ -84,7 +91,7 @@ def ta(values):
     steps = sorted({step for _, _, step in skews})
     if not steps:
         raise FigureError("no amplifier skews were measured")
-    gains = {}
+    pairs = []
     for step in steps:
         for key in (("in", "p", step), ("in", "m", step), ("out", "p", step), ("out", "m", step)):
             if key not in skews:
@@ -93,20 +100,40 @@ def ta(values):
         span_out = skews[("out", "p", step)] - skews[("out", "m", step)]
         if span_in <= 0:
             raise FigureError(f"input skews of step {step} are not ordered")
-        gains[step] = span_out / span_in
-    widest = steps[-1]
+        reach = max(abs(skews[("in", "p", step)]), abs(skews[("in", "m", step)])) * 1e12
+        pairs.append((reach, span_in, span_out, step))
+    pairs.sort()
+    for (reach, *_), (following, *_) in zip(pairs, pairs[1:]):
+        if following <= reach:
+            raise FigureError("the input skews do not grow with the input pairs")
+    within = [pair for pair in pairs if pair[0] <= REACH_PS]
+    beyond = [pair for pair in pairs if pair[0] > REACH_PS]
+    if not beyond:
+        raise FigureError(f"no input pair reaches {REACH_PS:g} ps (widest {pairs[-1][0]:.1f} ps)")
+    if not within:
+        raise FigureError(f"every input pair lies beyond {REACH_PS:g} ps")
+    gains = {step: span_out / span_in for _, span_in, span_out, step in within}
+    below, above = within[-1], beyond[0]
+    share = (REACH_PS - below[0]) / (above[0] - below[0])
+    span_in = below[1] + share * (above[1] - below[1])
+    span_out = below[2] + share * (above[2] - below[2])
+    gain_at_reach = span_out / span_in
+    widest = pairs[-1][3]
     volts = need(values, f"volt_p{widest}") - need(values, f"volt_m{widest}")
     if volts <= 0:
         raise FigureError(f"input levels of step {widest} are not ordered")
     result = {
-        "gain_min": min(gains.values()),
-        "gain_max": max(gains.values()),
-        "gain_centre": gains[steps[0]],
+        "gain_min": min(min(gains.values()), gain_at_reach),
+        "gain_max": max(max(gains.values()), gain_at_reach),
+        "gain_centre": gains[within[0][3]],
+        "gain_25ps": gain_at_reach,
+        "pairs_judged": len(within),
+        "reach_ps": within[-1][0],
         # seconds per volt to ps per mV
         "k_ps_mv": (skews[("in", "p", widest)] - skews[("in", "m", widest)]) / volts * 1e9,
     }
-    for step, gain in gains.items():
-        result[f"gain_{step}"] = gain
+    for _, _, _, step in within:
+        result[f"gain_{step}"] = gains[step]
     return result
 
 

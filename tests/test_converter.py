@@ -126,3 +126,44 @@ def test_reference_window_follows_the_trim_steps(landed, reference, low, high):
 def test_unbracketed_report_is_no_failure():
     log = "Circuit: offsets\nnot bracketed: reference_mv, from -35.000 to -1.000 mV\nlanded_mv = 0.4\n"
     assert not converter.re.search(converter.COSIM_FAILURE, log)
+
+
+def test_staircase_levels_lengthen_the_run():
+    searches = [converter.Search("first_mv", -64, -40, 1), converter.Search("last_mv", 40, 64, 15)]
+    plain = converter.stored_body("/root", 16, 8, searches, 5, cal=False)
+    body = converter.stored_body("/root", 16, 8, searches, 5, cal=False, levels=16)
+    assert '"+levels=16"' in body and '"+level_step=7.5"' in body and "+levels" not in plain
+    assert converter.conversions(searches, 5, False, levels=16) >= converter.conversions(searches, 5, False) + 16
+
+
+class FakeContext:
+    def __init__(self, corner_log):
+        self.root = "/root"
+        self.corner_log = corner_log
+
+    def procedure(self):
+        return 17, 10
+
+    def at_corner(self, name, body):
+        return converter.figures.read_values(self.corner_log)
+
+
+CODES = "".join(f"code{k:02d} = {k}\n" for k in range(16))
+
+
+def test_staircase_figures_with_its_lsb():
+    result = converter.staircase(FakeContext(CODES + "first_mv = -52.0\nlast_mv = 53.4\n"))
+    assert result["code_errors"] == 0 and result["missing_codes"] == 0
+    assert result["lsb_mv"] == pytest.approx(105.4 / 14)
+    assert (result["offset_code"], result["lsb_code"]) == (17, 10)
+
+
+def test_staircase_without_an_outer_transition_keeps_its_codes(capsys):
+    result = converter.staircase(FakeContext(CODES + "first_mv = -52.0\n"))
+    assert "lsb_mv" not in result and result["nonmonotonic"] == 0
+    assert "lsb_mv is not measured" in capsys.readouterr().err
+
+
+def test_staircase_with_a_code_missing_fails():
+    with pytest.raises(converter.figures.FigureError):
+        converter.staircase(FakeContext(CODES.replace("code07 = 7\n", "")))

@@ -64,52 +64,64 @@ def test_transfer_swapped_fails():
         figures.transfer(figures.read_values(log({"first_mv": 52.5, "last_mv": -52.5})))
 
 
-def ta_values(gain_of_step, offset=3.0):
+def ta_values(gain_of_step, offset=3.0, spacing_ps=7.0, k_ps_mv=0.8):
+    """Skews in seconds of pairs spaced spacing_ps apart, 0.2 ps off centre, made by K ps/mV."""
     values = {}
     for step, gain in gain_of_step.items():
-        skew = 5.0 * step
-        values[f"in_p{step}"] = skew + 0.2
-        values[f"in_m{step}"] = -skew + 0.2
-        values[f"out_p{step}"] = gain * skew + offset
-        values[f"out_m{step}"] = -gain * skew + offset
+        skew = spacing_ps * step
+        values[f"in_p{step}"] = (skew + 0.2) * 1e-12
+        values[f"in_m{step}"] = (-skew + 0.2) * 1e-12
+        values[f"out_p{step}"] = (gain * skew + offset) * 1e-12
+        values[f"out_m{step}"] = (-gain * skew + offset) * 1e-12
     widest = max(gain_of_step)
-    values[f"volt_p{widest}"] = 5.0 * widest / 0.4
-    values[f"volt_m{widest}"] = -5.0 * widest / 0.4
+    values[f"volt_p{widest}"] = spacing_ps * widest / k_ps_mv * 1e-3
+    values[f"volt_m{widest}"] = -spacing_ps * widest / k_ps_mv * 1e-3
     return values
 
 
 def test_ta_gain_known():
-    result = figures.ta(ta_values({1: 8.0, 5: 8.0}))
+    result = figures.ta(ta_values({1: 8.0, 3: 8.0, 4: 8.0}))
     assert result["gain_min"] == pytest.approx(8.0)
     assert result["gain_max"] == pytest.approx(8.0)
+    assert result["pairs_judged"] == 2
+    assert result["reach_ps"] == pytest.approx(21.2)
 
 
 @pytest.mark.parametrize("order", [(7.0, 9.0), (9.0, 7.0)])
 def test_ta_picks_worst_both_orders(order):
-    result = figures.ta(ta_values({1: order[0], 5: order[1]}))
+    result = figures.ta(ta_values({1: order[0], 3: order[1], 4: order[1]}))
     assert result["gain_min"] == pytest.approx(7.0)
     assert result["gain_max"] == pytest.approx(9.0)
     assert result["gain_centre"] == pytest.approx(order[0])
 
 
+def test_ta_pairs_beyond_25ps_are_not_judged():
+    # the pair at 28 ps has a gain of 4, and the chord at 25 ps lies between 8 and 4
+    result = figures.ta(ta_values({1: 8.0, 3: 8.0, 4: 4.0}))
+    assert result["gain_max"] == pytest.approx(8.0)
+    assert 4.0 < result["gain_25ps"] < 8.0
+    assert result["gain_min"] == pytest.approx(result["gain_25ps"])
+
+
+def test_ta_must_reach_25ps():
+    with pytest.raises(figures.FigureError, match="reaches"):
+        figures.ta(ta_values({1: 8.0, 2: 8.0, 3: 8.0}))
+
+
 def test_ta_k_from_widest_step():
-    values = ta_values({1: 8.0, 5: 8.0})
-    for key in ("in_p5", "in_m5", "in_p1", "in_m1"):
-        values[key] *= 1e-12
-    values["volt_p5"] *= 1e-3
-    values["volt_m5"] *= 1e-3
-    assert figures.ta(values)["k_ps_mv"] == pytest.approx(0.4)
+    assert figures.ta(ta_values({1: 8.0, 3: 8.0, 4: 8.0}, k_ps_mv=0.4))["k_ps_mv"] == pytest.approx(0.4)
+    assert figures.ta(ta_values({1: 8.0, 3: 8.0, 4: 8.0}, k_ps_mv=0.8))["k_ps_mv"] == pytest.approx(0.8)
 
 
 def test_ta_swapped_edges_fails():
-    values = ta_values({1: 8.0})
+    values = ta_values({1: 8.0, 4: 8.0})
     values["in_p1"], values["in_m1"] = values["in_m1"], values["in_p1"]
     with pytest.raises(figures.FigureError):
         figures.ta(values)
 
 
 def test_ta_sign_of_output():
-    values = ta_values({1: 8.0})
+    values = ta_values({1: 8.0, 4: 8.0})
     values["out_p1"], values["out_m1"] = values["out_m1"], values["out_p1"]
     assert figures.ta(values)["gain_min"] == pytest.approx(-8.0)
 

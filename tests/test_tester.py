@@ -126,3 +126,25 @@ def test_missing_arguments_fail(bench, args):
     code, values, _ = run(bench, *args)
     assert code != 0
     assert not any(name.endswith("_mv") for name in values)
+
+
+def test_staircase_levels_with_stored_codes(bench):
+    code, values, text = run(bench, "+offset_code=16", "+lsb_code=8", "+levels=16", "+level_step=7.5",
+                             "+lsb_mv=7.5", "+offset=0.0")
+    assert code == 0, text
+    assert [values[f"code{k:02d}"] for k in range(16)] == list(range(16))
+
+
+def test_staircase_follows_the_stored_offset_code(bench):
+    # +4.5 mV of offset moves every code centre up by more than half an LSB, and code 13 brings
+    # it back by 4.5 mV
+    _, shifted, _ = run(bench, "+offset_code=16", "+levels=16", "+level_step=7.5", "+offset=4.5")
+    _, trimmed, text = run(bench, "+offset_code=13", "+levels=16", "+level_step=7.5", "+offset=4.5")
+    assert [shifted[f"code{k:02d}"] for k in range(16)] == [0] + list(range(15))
+    assert [trimmed[f"code{k:02d}"] for k in range(16)] == list(range(16)), text
+
+
+def test_staircase_needs_its_step(bench):
+    code, values, _ = run(bench, "+levels=16")
+    assert code != 0
+    assert "code00" not in values

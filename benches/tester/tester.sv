@@ -218,6 +218,24 @@ module tester (
       take_result(first + slot, pending[slot]);
   endtask
 
+  // levels at the code centres, one conversion each, with the stored offset code loaded
+  task automatic staircase_levels(int count, real step_mv);
+    int launched[16];
+    trim_load <= 1'b1;
+    trim_value <= 5'(offset_code);
+    convert_idle(2);
+    trim_load <= 1'b0;
+    for (int index = 0; index < count; index++) begin
+      launched[index] = next_conversion();
+      level <= as_level((real'(index) - real'(count - 1) / 2.0) * step_mv);
+      @(negedge clk);
+    end
+    level <= as_level(0.0);
+    wait_for(launched[count - 1]);
+    for (int index = 0; index < count; index++)
+      $display("code%02d = %0d", index, result_of(launched[index]));
+  endtask
+
   task automatic report_searches();
     for (int index = 0; index < searches; index++) begin
       real estimate, margin;
@@ -246,7 +264,7 @@ module tester (
   endfunction
 
   initial begin
-    int warmup, settle, reads;
+    int warmup, settle, reads, levels;
     real outer_mv, hold_mv;
     logic [8*32-1:0] text;
 
@@ -297,6 +315,14 @@ module tester (
     end
     $display("offset_code = %0d", offset_code);
     $display("lsb_code = %0d", lsb_code);
+
+    levels = plus_int("levels", 0);
+    if (levels < 0 || levels > 16) begin
+      $display("tester: levels out of range");
+      $fatal(1);
+    end
+    if (levels > 0)
+      staircase_levels(levels, plus_real("level_step"));
 
     for (int index = 0; index < searches; index++) begin
       trim_of[index] = resolve_trim(trim_of[index]);
