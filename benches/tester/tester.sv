@@ -218,12 +218,16 @@ module tester (
       take_result(first + slot, pending[slot]);
   endtask
 
-  // levels at the code centres, one conversion each, with the stored offset code loaded
+  // levels at the code centres, one conversion each, with the stored offset code loaded; the
+  // first level is also converted twice before, so that it follows conversions at its own level
   task automatic staircase_levels(int count, real step_mv);
     int launched[16];
     trim_load <= 1'b1;
     trim_value <= 5'(offset_code);
-    convert_idle(2);
+    repeat (2) begin
+      level <= as_level(-real'(count - 1) / 2.0 * step_mv);
+      @(negedge clk);
+    end
     trim_load <= 1'b0;
     for (int index = 0; index < count; index++) begin
       launched[index] = next_conversion();

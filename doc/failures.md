@@ -203,3 +203,32 @@ The conversion benches judged by their codes (`staircase`, `transfer`, `trim`, `
 The sign-off of commit 3bc9369, which had the 500 ps limit, then lost one of its 40 trim runs: the corner run of ff_hot sample 4 stopped with "timestep too small" 72 ns in. The same deck ran to the end with a 200 ps or a 50 ps limit and gave the same two offsets (-2.25 and -5.92 mV).
 
 Fix: every bench keeps the 50 ps limit. The few percent that the larger limit saved in the tester runs do not pay for a run that may stop. The reltol=1e-5 check was repeated with the 50 ps limit at tt (`signoff sim` of commit 5619bcf with reltol=1e-5): the same codes 17 and 10, every staircase code exact, the transfer's transitions at -51.875 and +52.375 mV against -51.875 and +52.625 mV in the sign-off (0.03 LSB), and the untrimmed LSB the same.
+
+## Procedure runs shared between benches
+
+The conversion benches kept a store of tester procedure logs beside the sign-off's folders, keyed by a digest of each procedure deck and guarded by a file lock, so that the hot and cold corners of one process, and `staircase` and `transfer`, ran one procedure between them. A figure of one run could then come from a simulation made for another bench, and at the start of a clean-clone sign-off five of the eight runs waited on the lock while three procedures ran.
+
+Fix: the store is gone. Every run of `staircase` and `trim` runs its own procedure, and no bench writes anything outside its own folder. `staircase` now also bisects the outer transitions after its 16 levels and prints the LSB, so the `transfer` bench, which ran a procedure of its own for the same transitions, left the sign-off and became `make transfer`.
+
+## Looser solver settings moved the procedure's codes
+
+Each setting was run once on the tester procedure, outside the sign-off, beside three to five other simulations on this machine, so the CPU times compare only within one group.
+
+| Setting | Deck | Codes found | CPU s |
+|---|---|---|---|
+| reltol 1e-4, 50 ps step limit (as shipped) | trim procedure, tt sample 1 | 29, 14 | 689 |
+| reltol 2e-4 | the same | 28, 13 | 570 |
+| reltol 5e-4 | the same | 29, 14 | 415 |
+| xtrtol 2 | the same | 29, 12 | 632 |
+| 200 ps step limit | the same | 29, 14 | 736 (another group) |
+| reltol 1e-4, 50 / 100 / 200 ps step limit | staircase procedure, tt | 17, 10 each | 755 / 734 / 722 |
+| reltol 1e-5 | staircase procedure, tt | 17, 10 | |
+| reltol 5e-4 | whole `staircase`, tt | 17, 9 | 862 |
+
+The LSB search's decisions are integer spans compared with 14, so a small change in the chain can flip one bit. With reltol 5e-4 the whole staircase bench at tt read two codes wrong and gave an LSB of 8.04 mV against 7.39 mV at 1e-4. At reltol 1e-5 the procedure found the same codes as at 1e-4 and every staircase code stayed exact, with the first transition 0.75 mV lower (one step of the bisection's grid, 0.1 LSB) and the last one the same, at twice the CPU time of the corner run. On `ta` at tt, which now runs without the logic and sets trtol to 1 itself, reltol 1e-5 gave chord gains of 8.16 to 8.23 against 8.34 to 8.37 at 1e-4 (2.6 %), and the default trtol of 7 scattered them from 8.34 to 9.84.
+
+Fix: none. Every bench keeps reltol 1e-4, trapezoidal integration, trtol 1 and the 50 ps step limit. The larger step limits saved 3 to 4 %, which does not pay for the run that the 500 ps limit once stopped.
+
+## Where a conversion's time goes
+
+A run of four conversions at tt without the logic (trtol 1, 50 ps limit) took about 594 time points a period: about 100 in the 0.75 ns after the rising edge, 180 while the amplifier and the chain work, 180 in the 1.25 ns after the falling edge, where every block resets, and about 120 where the 50 ps limit alone sets the step. Removing the fifteen strongarms (keeping their output inverters) left the points the same and cut the CPU time by 29 %, and removing the complement chain cut it by 14 %. The time therefore goes as the number of devices times the points that the busy phases need, and neither the step limit nor the logic's co-simulation is a large part of it.
