@@ -5,7 +5,9 @@ The plan was reviewed before design by reviewers who had no part in it. They wor
 cases through it and reported only faults that they could show. R1 to R11 are the findings of
 the first review, and S1 to S4 the cases of a second reading of the plan. R12 to R24 come from
 reading the first cut's netlists and waveforms at five corners, from a reviewer who read the
-revised plan, and from reading the first cut's bias against the specification's check. Each row
+revised plan, and from reading the first cut's bias against the specification's check. R25 to
+R30 come from a rerun of the sign-off in a clean clone after the corner work and from a reviewer
+who read the specification, the plan and the project for faults in the next steps. Each row
 gives the failing case, its severity, the fix or the reason for none, the bench or run that
 covers it and its result on the schematic today. Results name the run that made them; figures
 of the sign-off run are in ``README.md``.
@@ -230,6 +232,55 @@ of the sign-off run are in ``README.md``.
      - ``stability`` at every corner
      - Met. Least margin 54 to 78 degrees over the corners; the constant-gm loop's gain stays
        6 dB below unity.
+   * - R25
+     - The conversion benches shared their tester procedure runs through a store beside the
+       sign-off's folders, so a figure of one run could come from a simulation made for another
+       bench.
+     - high
+     - Every run simulates all that it reports, and no bench writes outside its own folder.
+     - ``staircase``, ``trim``; ``benches/converter.py``
+     - Done. The store is gone, every ``staircase`` and ``trim`` run runs its own procedure, and
+       ``transfer``, whose transitions ``staircase`` now bisects, left the sign-off
+       (``make transfer``).
+   * - R26
+     - The sign-off cannot close at 12 to 16 CPU seconds a conversion without shared runs.
+     - high
+     - Solver settings checked per bench, one ``staircase`` run for the staircase and LSB rows,
+       fewer conversions, fewer TDC devices if still short.
+     - CI's time per bench in ``README.md``
+     - Open (``sign_off_budget``). No looser setting passed its check against reltol=1e-5
+       (``doc/failures.md``), a conversion's cost goes with its device count, and the TDC was not
+       changed. The model bench runs outside the sign-off (``make agreement``).
+   * - R27
+     - The core's schematic holds ideal wire loads that LVS refuses, and ``ta`` probes nets
+       inside the core.
+     - high
+     - Wire loads in a wrapper for schematic runs only, and ``a`` and ``b`` labelled in the
+       core's top cell.
+     - ``signoff extract`` of the core (not built yet)
+     - Not built yet; the drawn core follows (``core_layout`` in ``signoff/pending``).
+   * - R28
+     - The converter rows could keep simulating the schematic core beside an extracted one.
+     - high
+     - No bench includes the core's schematic, ``core`` in every ``cell`` list once drawn, and a
+       run that redefines a subcircuit fails.
+     - the converter benches on the extracted core (not built yet)
+     - Not built yet; it comes with the drawn core.
+   * - R29
+     - ``ta`` never applied ±25 ps at the slow corners, so ``ta_gain_max`` was shown at ss_hot
+       over ±17 ps only.
+     - medium
+     - Levels to ±50 mV, rows judged on the pairs within ±25 ps and on the chord at 25 ps, and a
+       run fails where no pair reaches 25 ps.
+     - ``ta`` at every corner
+     - Done. RESULT_R29
+   * - R30
+     - The logic takes the thermometer and the flags on the falling edge that starts their reset,
+       and no file measured that analog-to-logic path.
+     - medium
+     - A deck measures both margins at every corner, and the logic's constraints carry them.
+     - ``capture`` at every corner; the flow's slack rows
+     - Open. RESULT_R30
    * - S1
      - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
        a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.
