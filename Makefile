@@ -3,7 +3,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/necstep_logic.sv rtl/therm_decode.sv rtl/trim_search.sv
 LOGIC := build/logic
 
-.PHONY: all test staircase transfer agreement signoff crossed clean
+.PHONY: all test staircase transfer trim agreement signoff crossed clean
 
 all: $(LOGIC)/necstep.vvp $(LOGIC)/logic_model.inc $(LOGIC)/necstep_logic.spice build/tester/tester_cosim.vvp \
 	build/bias/bias_loops.spice
@@ -41,9 +41,13 @@ staircase: all
 transfer: all
 	signoff sim signoff/necstep.toml transfer --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/transfer
 
+# the trim rows on their 8 mismatch samples at every corner, outside the sign-off, recorded in the README
+trim: all
+	signoff sim benches/sweeps.toml trim --out build/trim
+
 # the model's transitions against the transistors at every corner, outside the sign-off, recorded in the README
 agreement: all
-	signoff sim signoff/necstep.toml agreement --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/agreement
+	signoff sim benches/sweeps.toml model --out build/agreement
 
 signoff: all
 	signoff run signoff/necstep.toml

@@ -11,7 +11,7 @@ Necstep is a 4-bit, 100 MS/s time-domain flash digitizer for IHP SG13G2. It is a
  lsb_trim[3:0] ── bias (I_R = V_R / R for the lines, I_M = V_M / R, constant-gm) ── every block
 ```
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one block a file, and `cells/necstep.spice` connects them with the estimated wire loads between blocks. The logic is synthesisable SystemVerilog in `rtl/` and runs in every conversion bench through ngspice's `d_cosim` with Icarus Verilog. The power bench simulates its synthesised netlist on the kit's standard cells instead.
+The blocks are hand-written SPICE subcircuits in `cells/`, one block a file, and `cells/necstep.spice` connects them with the estimated wire loads between blocks. The logic is synthesisable SystemVerilog in `rtl/` and runs in every bench that reads codes through ngspice's `d_cosim` with Icarus Verilog. The power bench simulates its synthesised netlist on the kit's standard cells instead, and `ta`, `capture` and the model's block runs, which read no codes, run without it. A real-number model of the analog channel in `model/` serves the linearity records and the chip's own simulations.
 
 ## Bias and trims
 
@@ -31,11 +31,56 @@ The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 2. LSB search by the tester, bit 3 first. For each bit the tester converts at +52.5 mV and at -52.5 mV, the outer transitions of an ideal converter, and clears the bit when the mean span of the two codes is below 14.
 3. Offset search again, at the final LSB code. The LSB code moves a nulled offset by about one trim step, so the tester loads the codes on either side of the first result through `trim_load`, converts each once at the same inputs, and keeps the same rule. Where an end of the three still wins, it moves the three codes on and repeats.
 
-Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure took 31 to 36 conversions in the benches of the last sign-off (31 in most runs), with one read of each end.
+Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure took PROCEDURE_CONVERSIONS conversions in the benches of the sign-off below, with one read of each end.
+
+In production each end is read eight times, and noise can still reverse a decision of a single search. The `linearity` bench therefore also runs the procedure on 100 model parts in the corner's input-referred noise (from .noise, at least 1 mV rms), once as above and once with the offset search repeated nine times and the median loaded through `trim_load` (`benches/tester/median_tester.sv`, which also repeats the search nine times at the final LSB code). The parts' offsets before trim are drawn uniformly from -24.6 to +15.4 mV and their LSB from 0.88 to 1.12 times the model's, with a fixed seed. These are made-up parts, and no bar is set on them.
 
 The `trim` bench runs this procedure on each mismatch sample and then bisects, at the corner, the mid-scale transition at the code found (the offset after trim, within ±16 mV in 0.5 mV steps) and at code 16 (the offset before trim). The search error is the distance from the code found to the code with the least offset at the corner, taken with the step between those two codes.
 
-A part is trimmed once and keeps its codes at every temperature, so in one sign-off the hot and cold corners of a process share one procedure run, and so do `staircase` and `transfer`: `benches/converter.py` keys each procedure deck by its text and netlist without their comments, runs the first of a key, lets the others wait for it, and copies its log into their folders with a `procedure.origin` note. A sign-off thus runs 3 procedures for the two converter benches and 24 for the 40 trim runs.
+Every run of `staircase` and `trim` runs its own procedure, and no bench reads another's results.
+
+## Model
+
+`model/necstep_model.sv` is a real-number SystemVerilog model of the analog channel, from the inputs to the thermometer and the over-range flags. `model/necstep_channel.sv` puts the real `necstep_logic` behind it, with the macro's logic pins, for the chip's own simulations. Both run in Icarus Verilog (`iverilog -g2012`) and in Verilator (`verilator --binary`). On each rising edge of `clk` the model converts `vin` (or `vcal` with `cal` high), in volts:
+
+| Stage | Equation |
+|---|---|
+| delay pair | dt_in = K(l) [x (1 + b2 x + b3 x^2)] - Σ trim steps of the bits set, with x = v - v_os and K(l) = K (1 + 0.015 (l - 8))^(-e) at LSB code l |
+| over-range | over_pos when dt_in > dt_pos, over_neg when dt_in < dt_neg |
+| amplifier | dt_out = dt_a + 2 tau artanh(dt_in / T_off) |
+| TDC | therm[k] = dt_out > th_k, k = 1 to 15 |
+
+The thermometer appears `output_delay_ps` after the rising edge and clears `clear_delay_ps` after the falling edge, as the flops do. Input-referred noise of `noise_uv_rms` is added to every conversion from a seeded generator that gives the same sequence in both simulators.
+
+| Plusarg | Meaning |
+|---|---|
+| `+model_params=PATH` | parameter file, `name = number` lines; a missing, unknown, repeated or garbled entry stops the simulation |
+| `+model_seed=N` | seed of the noise, 1 by default |
+| `+model_noise_uv=X` | noise in uV rms in place of the file's, 0 for a noiseless model |
+
+The parameters come from block runs at the corner (`benches/model_blocks.py`). One transient of the whole macro, without the logic and with static trim codes, converts 21 levels: nine inputs from -200 to +200 mV at codes 16 and 8, one conversion for each offset-trim bit, and ±60 mV at LSB codes 0 and 15. Each conversion is probed at the amplifier's input and output, at every TDC tap and flop clock, and at the flags. K, the bend and the offset are fitted to the input skews, tau and T_off to the amplifier's transfer, the thresholds to the tap and flop-clock times with one flop offset taken from the decisions that the conversions made, and the exponent e to the two LSB codes. `model/nominal.params` is the tt set that the logic bench uses, written by the same script.
+
+## Logic and its flow
+
+`rtl/necstep_logic.sv` registers the thermometer and the over-range flags on the falling edge of `clk`, decodes them with a majority vote over three neighbours and forces 15 or 0 on a flag, registers the code on the rising edge, and holds `trim_search`. The `logic` bench (`benches/logic.py`) checks it in Icarus around the model with `model/nominal.params`:
+
+| Case | Checked |
+|---|---|
+| `ramp` | codes over a ramp follow the model's transfer |
+| `over_range` | ±0.5 V gives 15 and 0 |
+| `forcing` | a flag forces its end code whatever the thermometer |
+| `bubbles` | a single bubble two or more places from the edge is voted away |
+| `trim_range` | the trim moves the 7/8 transition monotonically over its codes |
+| `search_low`, `search_high` | the offset search lands within one code of the best for a known offset |
+| `median` | nine searches in noise and the median loaded through `trim_load` |
+| `trim_load` | a loaded code is taken and held |
+| `lsb_trim` | a higher LSB code gives a narrower span at the same inputs |
+
+The reset test (`benches/logic_reset_tb.sv`) drives every input unknown or toggling before `rst_n` rises and counts the output bits still unknown after reset. A vote of three can only clear a bubble that lies at least two places from the thermometer's edge, which is how the decoder is meant to work.
+
+`flow/run_flow.py` runs the kit's stock OpenROAD flow (`make -f $FLOW_HOME/Makefile`, platform ihp-sg13g2, `flow/config.mk`) to the routed and filled layout, repairing at the slow and the fast library, and then times the result in OpenSTA with each library alone and a derate of 0.95 early and 1.05 late. `flow/necstep_logic.sdc` gives the thermometer and flag inputs the capture margins of `benches/capture.sp`: an input delay of 5 ns minus the least setup margin against the rising edge, and the least hold margin against the falling edge. The other inputs and the outputs belong to the chip's registers and get ordinary delays.
+
+The `capture` deck converts mid-scale, both full scales, codes 1 and 14 and both over-range sides at stored codes, and measures at the logic's pins the time from the last flop output or flag settling to the falling edge (setup) and from the falling edge to the first output cleared (hold).
 
 ## Results
 
@@ -135,13 +180,15 @@ The amplifier met the gain rows at every corner and the third delay pair's K fol
 
 ## Getting started
 
-The project needs the tools of this machine's `chip` image: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Yosys with `read_slang`, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and `signoff/pending` lists every row that is not met yet.
+The project needs the tools of this machine's `chip` image: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, OpenROAD and OpenSTA with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and `signoff/pending` lists every row that is not met yet.
 
 | Command | What it does |
 |---|---|
 | `make staircase` | builds the logic and the tester, and runs the procedure and the 16-level staircase at tt (the main job) |
 | `make test` | builds everything and runs the project's own tests (the command that `.ci/run` calls) |
 | `make signoff` | runs `signoff run signoff/necstep.toml` whole |
+| `make transfer` | bisects the outer transitions trimmed and at LSB code 8 at every corner, outside CI, into `build/transfer/` |
+| `make agreement` | runs the model against the transistors at every corner, outside CI, into `build/agreement/` |
 | `make crossed` | runs the block benches at the crossed corners, outside CI, into `build/crossed/` |
 
 `bash .ci/run` installs what is missing, builds from source, runs the tests and every configuration in `signoff/`, and prints `signoff/pending`.
@@ -152,8 +199,9 @@ The project needs the tools of this machine's `chip` image: ngspice 45 with the 
 |---|---|
 | `cells/` | one subcircuit a block, and the top `necstep.spice` |
 | `rtl/` | `necstep_logic.sv` and its parts, and the `d_cosim` wrapper |
-| `benches/` | ngspice decks, the command benches (`converter.py`), the figure scripts, and the tester model in `benches/tester/` |
-| `flow/` | synthesis script and the converter to a SPICE netlist in the kit's pin order |
+| `model/` | the real-number model, the model with the logic behind it, and the tt parameter set |
+| `benches/` | ngspice decks, the command benches (`converter.py`, `model.py`, `linearity.py`, `logic.py`), the model's block runs, the figure scripts, and the tester in `benches/tester/` |
+| `flow/` | the synthesis script for the power bench, the converter to a SPICE netlist in the kit's pin order, and the OpenROAD flow with its constraints |
 | `signoff/` | `necstep.toml`, the copied limits and `pending` |
-| `tests/` | the project's own tests, with their inputs in `tests/cases/` |
+| `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | `design_review.rst` and `failures.md` |

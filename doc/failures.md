@@ -232,3 +232,31 @@ Fix: none. Every bench keeps reltol 1e-4, trapezoidal integration, trtol 1 and t
 ## Where a conversion's time goes
 
 A run of four conversions at tt without the logic (trtol 1, 50 ps limit) took about 594 time points a period: about 100 in the 0.75 ns after the rising edge, 180 while the amplifier and the chain work, 180 in the 1.25 ns after the falling edge, where every block resets, and about 120 where the 50 ps limit alone sets the step. Removing the fifteen strongarms (keeping their output inverters) left the points the same and cut the CPU time by 29 %, and removing the complement chain cut it by 14 %. The time therefore goes as the number of devices times the points that the busy phases need, and neither the step limit nor the logic's co-simulation is a large part of it.
+
+## Thermometer taken after the falling edge at the slow corners
+
+The logic takes the thermometer and the over-range flags on the falling edge of `clk`, the edge that also starts their reset. `benches/capture.sp` (schematic, `signoff sim` at each corner, trim code 16 and LSB code 8) measured the margin from the last flop output or flag settling to that edge, and from the edge to the first output cleared:
+
+| Corner | Setup margin (ns) | Hold margin (ns) |
+|---|---|---|
+| tt | 0.993 | 0.537 |
+| ss_hot | -0.209 | 0.849 |
+| ss_cold | -0.737 | 1.292 |
+| ff_hot | 1.805 | 0.380 |
+| ff_cold | 1.866 | 0.349 |
+
+At ss_hot the flops clocked by the timeout at +0.5 V settled 0.2 ns after the edge, where the flag already forces 15. At ss_cold the flop nearest its threshold at -48.75 mV (q7) decided 0.73 ns after the edge. With these margins in `flow/necstep_logic.sdc` the routed logic has -0.72 ns of slack at both libraries, on the path from the thermometer pins straight into their flip-flops, which no repair can shorten. No fixed later edge serves every corner either: a capture 0.74 ns after the falling edge is later than the 0.35 ns for which the outputs hold at ff_cold.
+
+Fix: none in this release; `slack_slow` and `slack_fast` stay in `signoff/pending`. The plan's timeout from the amplifier's first output (R23) and a sampling edge that follows the chain's delay are needed, with the corner work.
+
+## Over-range flags silent at ss_cold
+
+In the same capture runs at ss_cold neither over-range flag fired at +0.5 V or -0.5 V. The thermometer read all ones and all zeros, so the codes came out as 15 and 0 without the forcing. The model's block runs found the same and raise the flags in the model only beyond the widest skew measured there.
+
+Fix: none in this release. The first cut's amplifier, whose gain falls to 2.8 at ss_cold, also decides its flags there, and it is replaced in the corner work.
+
+## Model against the transistors at ss_cold
+
+The model met its agreement with the transistors within 0.10 LSB over all 15 transitions at tt and at ff_hot (`make agreement`, schematic), but at ss_cold only transitions 6, 8 and 10 lay inside the ±6 mV windows around the model's, which the bench counts as 0.8 LSB. At ss_cold the chain's gain is 2.75 and t_inv 74 ps, so at LSB code 8 its transitions spread from about -210 to +210 mV, and the flags never fire. The likeliest cause is flop thresholds that differ from one flop to the next there, which one common flop offset in the model does not hold; this was not confirmed.
+
+Fix: none in this release. `model_agreement` stays in `signoff/pending`.
