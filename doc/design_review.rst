@@ -201,20 +201,20 @@ of the sign-off run are in ``README.md``.
        cost of a conversion.
      - CI's time per bench
      - Partly done. The offset search takes two cycles a bit, the second search tries only
-       the codes beside the first result, and the procedure takes 31 to 36 conversions. The
-       trim bench bisects its two offsets at the corner only, and a sign-off runs each distinct
-       procedure once (27 in place of 50). The sum, 26,461 CPU seconds, is still more than
-       twice the budget (``README.md``).
+       the codes beside the first result, and the procedure takes 31 conversions. Without shared
+       runs the sign-off's runs took 14,762 CPU seconds and 42 minutes of CI on eight cores, with
+       the trim bench and the model's agreement left out for their time (``README.md``).
    * - R22
      - The LSB search was biased and moved the offset.
      - medium
      - Each bit reads both ends n times and is cleared when the mean span is below 14; the
        offset search runs again at the final LSB code.
-     - ``tests/test_tester.py``; the model with noise (not built yet)
+     - ``tests/test_tester.py``; ``linearity``
      - Built in ``benches/tester/tester.sv`` and checked on a converter stand-in
        (``tests/test_tester.py``), including a trim step that follows the LSB code. The second
-       search tries the codes beside the first result. The check with noise on the model is not
-       built yet.
+       search tries the codes beside the first result. On the model in noise the LSB search,
+       reading each end eight times, left 0 to 1 of 100 parts more than one LSB code from their
+       optimum at tt and ff_hot (``linearity``).
    * - R23
      - In ``wide`` mode the timeout came before the stop.
      - medium
@@ -273,14 +273,17 @@ of the sign-off run are in ``README.md``.
      - Levels to ±50 mV, rows judged on the pairs within ±25 ps and on the chord at 25 ps, and a
        run fails where no pair reaches 25 ps.
      - ``ta`` at every corner
-     - Done. RESULT_R29
+     - Done. The greatest chord gain within ±25 ps is 9.56 at ss_hot, where ±50 mV reaches
+       ±25.3 ps, and the least 2.73 at ss_cold (``ta``, all corners, sign-off of b448f1c).
    * - R30
      - The logic takes the thermometer and the flags on the falling edge that starts their reset,
        and no file measured that analog-to-logic path.
      - medium
      - A deck measures both margins at every corner, and the logic's constraints carry them.
      - ``capture`` at every corner; the flow's slack rows
-     - Open. RESULT_R30
+     - Open. The setup margin is -0.74 ns at ss_cold and -0.21 ns at ss_hot, the hold margin
+       0.35 ns at ff_cold (``capture``), and the flow's slack -0.72 ns at both libraries; both
+       slack rows stay in ``signoff/pending`` (``doc/failures.md``).
    * - S1
      - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
        a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.
@@ -309,8 +312,10 @@ of the sign-off run are in ``README.md``.
      - medium
      - The tester procedure runs the search several times and loads the median through
        ``trim_load``, checked in the logic bench with 1 mV rms of noise on the model.
-     - logic bench (not built yet)
-     - Not built yet, listed in ``signoff/pending`` (the logic bench and the tester procedure).
+     - ``logic`` (case ``median``); ``linearity`` (the procedure in noise on 100 model parts)
+     - Built. The logic bench's median case passes, and on the model in the corner's noise
+       a single search left 3 to 11 of 100 made-up parts more than one code from their
+       optimum, and the median of nine 0 to 4 (``linearity``, all corners, sign-off of b448f1c).
    * - S4
      - The input pair's current has no path while its stage is reset, so its source nodes
        collapse and the next edge starts by charge sharing.

@@ -31,11 +31,11 @@ The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 2. LSB search by the tester, bit 3 first. For each bit the tester converts at +52.5 mV and at -52.5 mV, the outer transitions of an ideal converter, and clears the bit when the mean span of the two codes is below 14.
 3. Offset search again, at the final LSB code. The LSB code moves a nulled offset by about one trim step, so the tester loads the codes on either side of the first result through `trim_load`, converts each once at the same inputs, and keeps the same rule. Where an end of the three still wins, it moves the three codes on and repeats.
 
-Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure took PROCEDURE_CONVERSIONS conversions in the benches of the sign-off below, with one read of each end.
+Both codes are stored and loaded at every power-up through `trim_load`, `trim_value[4:0]` and `lsb_trim[3:0]`. The procedure took 31 conversions and 2 warm-ups in every staircase run of the sign-off below, with one read of each end.
 
 In production each end is read eight times, and noise can still reverse a decision of a single search. The `linearity` bench therefore also runs the procedure on 100 model parts in the corner's input-referred noise (from .noise, at least 1 mV rms), once as above and once with the offset search repeated nine times and the median loaded through `trim_load` (`benches/tester/median_tester.sv`, which also repeats the search nine times at the final LSB code). The parts' offsets before trim are drawn uniformly from -24.6 to +15.4 mV and their LSB from 0.88 to 1.12 times the model's, with a fixed seed. These are made-up parts, and no bar is set on them.
 
-The `trim` bench runs this procedure on each mismatch sample and then bisects, at the corner, the mid-scale transition at the code found (the offset after trim, within ±16 mV in 0.5 mV steps) and at code 16 (the offset before trim). The search error is the distance from the code found to the code with the least offset at the corner, taken with the step between those two codes.
+The `trim` bench (`make trim`, outside the sign-off for its time) runs this procedure on each mismatch sample and then bisects, at the corner, the mid-scale transition at the code found (the offset after trim, within ±16 mV in 0.5 mV steps) and at code 16 (the offset before trim). The search error is the distance from the code found to the code with the least offset at the corner, taken with the step between those two codes.
 
 Every run of `staircase` and `trim` runs its own procedure, and no bench reads another's results.
 
@@ -84,7 +84,7 @@ The `capture` deck converts mid-scale, both full scales, codes 1 and 14 and both
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models. No layout has been drawn or extracted yet. Unless a line says otherwise, the figures come from the `signoff run signoff/necstep.toml` of one `.ci/run` in a clean clone of commit 5619bcf, on this machine with eight cores. The later commits change only `signoff/pending`, this file and `doc/`.
+Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models, or from the real-number model where a line says so. No layout has been drawn or extracted yet. Unless a line says otherwise, the figures come from the `signoff run signoff/necstep.toml` of one `.ci/run` in a clean clone of commit b448f1c, on this machine with eight cores. The later commits change only `signoff/pending`, this file and `doc/`.
 
 The converter in this release is the first cut's chain with the rebuilt bias: the delay pair's tails and floors take I_R, the TDC and the timeout run on I_M, and the latches on I_G. The TDC's flip-flops are strongarm sense amplifiers with a small inverter on each output and no latch behind them, so the logic registers their thermometer on the falling edge of `clk`, together with the over-range flags, before the reset phase clears them. Every conversion bench first runs the tester procedure at 27 C and 1.2 V on the corner's process, then converts at the corner with the two codes found.
 
@@ -94,52 +94,67 @@ The converter in this release is the first cut's chain with the rebuilt bias: th
 | I_R at LSB codes 0 / 8 / 15 (uA a unit), bias alone | 8.82 / 10.03 / 11.08 | 7.96 / 9.03 / 9.96 | 9.72 / 11.08 / 12.27 | 7.20 / 8.15 / 8.98 | 9.47 / 10.81 / 11.97 | `tracking_bias` (1) |
 | I_M / I_G (uA a unit), bias alone | 10.00 / 10.08 | 8.07 / 9.91 | 8.24 / 6.31 | 11.99 / 15.52 | 12.34 / 10.46 | `tracking_bias` (1) |
 | codes found, offset / LSB | 17 / 10 | 17 / 6 | 17 / 6 | 17 / 13 | 17 / 13 | `staircase` |
-| TDC stage delay t_inv (ps) | 49.9 | (2) | (2) | (2) | 38.4 | `transfer` |
-| K at LSB code 8 (ps/mV) | 0.825 | 0.511 | 0.645 | 0.880 | 0.905 | `ta` |
-| amplifier chord gain, least / greatest up to 25 ps | 8.22 / 8.34 | 8.97 / 9.44 | 2.77 / 2.90 | 7.52 / 7.66 | 5.98 / 6.20 | `ta` |
-| LSB, trimmed / untrimmed at code 8 (mV) | 7.46 / 7.10 | (2) | (2) | (2) | 7.36 / 6.62 | `transfer` |
 | staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 8, 4 | 14, 12, 6 | 9, 2, 1 | 0, 0, 0 | `staircase` |
 | staircase: steps where the code falls | 0 | 0 | 0 | 0 | 0 | `staircase` |
+| LSB by end-point fit, trimmed (mV) | 7.45 | (2) | (2) | 6.11 | 7.39 | `staircase` |
+| K at LSB code 8 (ps/mV) | 0.830 | 0.507 | 0.649 | 0.883 | 0.910 | `ta` |
+| amplifier chord gain within ±25 ps, least / greatest | 8.34 / 8.37 | 9.15 / 9.56 | 2.73 / 2.97 | 7.59 / 7.64 | 6.05 / 6.15 | `ta` |
+| amplifier chord gain at 25 ps, interpolated | 8.34 | 9.49 | 2.77 | 7.63 | 6.15 | `ta` |
 | start-up after 1 us and 100 us ramps (us) | 0.06 | 0.48 | 0.44 | 0.16 | 0.03 | `startup` |
 | least phase margin of the bias loops (degrees) | 68.5 | 78.0 | 71.9 | 66.7 | 54.1 | `stability` |
 | over-range steps to ±0.5 V and back: wrong codes | 0 | 0 | 1 | 0 | 0 | `overrange` |
 | full-scale steps out of over-range: wrong codes | 0 | 1 | 1 | 0 | 0 | `step` |
 | input-referred noise, estimate from .noise (mV rms) | 1.54 | 2.18 | 1.82 | 1.40 | 1.24 | `noise` |
-| trim samples with an offset after trim, of 8 | 8 | 5 | 1 | 8 | 8 | `trim` |
-| offset after trim (mV) | -1.25 to +0.75 | -7.25 to +11.75 | +13.25 | -3.75 to +6.25 | -2.75 to +0.25 | `trim` |
-| samples within ±3 mV after trim | 8 | 1 | 0 | 6 | 8 | `trim` |
-| offset before trim, code 16 (mV) | -24.6 to +15.4 | -9.8 (1 sample) | +39.5 (1 sample) | -20.4 to +8.9 | -17.0 to +6.2 | `trim` |
-| search error against the optimum at the corner (codes) | 0 to 1 | 0 (1 sample) | 6 (1 sample) | 0 to 5 | 0 to 3 | `trim` |
-| trim step between the code found and code 16 (mV) | 1.35 to 1.87 | 4.04 (1 sample) | 2.19 (1 sample) | 0.80 to 1.40 | 0.88 to 1.25 | `trim` |
+| capture setup margin, last flop decision to the falling edge (ns) | 0.99 | -0.21 | -0.74 | 1.80 | 1.87 | `capture` |
+| capture hold margin, falling edge to the first output cleared (ns) | 0.54 | 0.85 | 1.29 | 0.38 | 0.35 | `capture` |
+| model: INL / DNL after the procedure, end-point fit (LSB) | 0.08 / 0.04 | 0.07 / 0.04 | 1.11 / 1.00 | 0.07 / 0.04 | 0.17 / 0.09 | `linearity` (model) |
+| model: codes found by the procedure at the corner, offset / LSB | 17 / 10 | 17 / 0 | 16 / 0 | 17 / 15 | 17 / 14 | `linearity` (model) |
+| model: LSB after the procedure (mV) | 7.50 | 11.91 | 22.59 | 6.36 | 7.56 | `linearity` (model) |
+| model parts in noise, single search: offset code more than one from the optimum, of 100 | 5 | 3 | 3 | 8 | 11 | `linearity` (model) |
+| model parts in noise, median of nine: the same, of 100 | 0 | 0 | 0 | 1 | 4 | `linearity` (model) |
+| model against transistors at codes 16 and 8, worst transition (LSB) | 0.10 | 0.30 | 0.8 (3) | 0.10 | 0.10 | `model` (4) |
+| trim samples with an offset after trim, of 8 | 8 | 5 | 1 | 8 | 8 | `trim` (5) |
+| offset after trim (mV) | -1.25 to +0.75 | -7.25 to +11.75 | +13.25 | -3.75 to +6.25 | -2.75 to +0.25 | `trim` (5) |
+| samples within ±3 mV after trim | 8 | 1 | 0 | 6 | 8 | `trim` (5) |
+| offset before trim, code 16 (mV) | -24.6 to +15.4 | -9.8 (1 sample) | +39.5 (1 sample) | -20.4 to +8.9 | -17.0 to +6.2 | `trim` (5) |
+| search error against the optimum at the corner (codes) | 0 to 1 | 0 (1 sample) | 6 (1 sample) | 0 to 5 | 0 to 3 | `trim` (5) |
 
 (1) From `signoff sim signoff/necstep.toml tracking_bias` at each corner while the bias was designed; the sign-off runs only benches that a row reads.
-(2) Not measured: at ss_hot, ss_cold and ff_hot the outer transitions lay outside the transfer bench's windows (±8 mV around ±52.5 mV trimmed, ±18 mV untrimmed), so the LSB there is more than 15 % from 7.5 mV. The staircase shows the same spread.
+(2) Not measured: at ss_hot and ss_cold the outer transitions lay outside the staircase's windows (±12 mV around ±52.5 mV), so the LSB there is more than 20 % from 7.5 mV.
+(3) 12 of the 15 transistor transitions lay more than 3 mV from the model's, outside the bisection's bracketed part of its ±6 mV window; the bench counts each such transition as 0.8 LSB.
+(4) From `signoff sim` runs of `benches/model.py` (schematic, outside CI, commits 85c4fce to b448f1c, whose model and benches are the same as those of b448f1c); `make agreement` runs it now. With ±6 mV windows in three steps the figure resolves about 0.2 LSB.
+(5) From the sign-off of commit 5619bcf, the last that ran the trim bench; the bench itself has not changed since, except that every run now simulates its own procedure. `make trim` runs it now.
 
-At tt every staircase code is exact and the LSB trim moves the LSB from 7.10 to 7.46 mV. At ff_cold the trimmed converter is exact too. At the ss corners the LSB search lowers the code to 6 at 27 C, and at 105 C and -40 C the LSB grows far beyond the trim's reach: K falls to 0.51 to 0.65 ps/mV while the first cut's TDC stage, a gate delay, slows by about half, and at ss_cold the first cut's amplifier gain falls to 2.8 (see `doc/failures.md`). The converter draws 0.512 mW at tt and 100 MS/s with the logic at transistor level (0.385 mW macro, 0.128 mW logic); the logic's share doubled with the 15 flip-flops that now register the thermometer.
+At tt every staircase code is exact with an LSB of 7.45 mV, and at ff_cold the trimmed converter is exact too. At the ss corners the LSB search lowers the code to 6 at 27 C, and at 105 C and -40 C the LSB grows far beyond the trim's reach: K falls to 0.51 to 0.65 ps/mV while the first cut's TDC stage, a gate delay, slows by about half, and at ss_cold the first cut's amplifier gain falls to 2.8 (see `doc/failures.md`). Over ±25 ps the amplifier's greatest chord gain is 9.56 at ss_hot, inside the 9.6 of ta_gain_max. The converter draws 0.512 mW at tt and 100 MS/s with the logic at transistor level (0.385 mW macro, 0.128 mW logic).
 
-The trim bench gives figures on its mismatch samples wherever the offset stays in the corner run's ±16 mV window. At tt every sample ends within -1.25 to +0.75 mV and within one code of its optimum, with steps of 1.35 to 1.87 mV, and at ff_cold all eight end within ±3 mV, though up to three codes from their optimum. Away from 27 C and 1.2 V the offset drifts with the LSB spread: at ff_hot two samples end beyond ±3 mV (+6.25 and -3.75 mV), at ss_hot three samples and at ss_cold seven lie beyond ±16 mV, and where the code-16 search was not bracketed the offset before trim, the step and the search error are not measured. Every one of the 40 trim runs ran to its end. The noise is an estimate from .noise of the delay pair and the first latch, not a transient figure, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The model's INL after the procedure stays under 0.2 LSB wherever the chain's LSB lies within the trim's reach, and reaches 1.11 LSB at ss_cold, where the LSB at the codes found is 22.6 mV and the thermometer's steps are no longer alike. The linearity bench runs the procedure on the model at the corner's own temperature and supply, not at 27 C, so its codes differ from the transistors' at the hot and cold corners. In the corner's noise a single offset search left 3 to 11 of 100 made-up parts more than one code from their optimum, and the median of nine searches 0 to 4.
 
-The first cut's NAND latch behind each TDC flop kept part of its last decision (the code-16 transition at tt moved by 1.9 mV between conversions that followed +40 mV and -40 mV inputs, `doc/failures.md`). With the inverter flop the wrong code after over-range at ff_hot is gone. One wrong code stays after over-range at ss_cold, and after a full-scale step at ss_hot and, new with this flop, at ss_cold: at the ss corners the LSB is so large that the bench's levels, the code centres of a 7.5 mV LSB, sit near transitions, where what is left of the chain's memory decides the code. The memory left with the inverter flop was not measured on its own.
+The logic bench passed all 10 of its cases with no output bit unknown after reset. The flow routed the logic with no violation, and with the capture margins above in its constraints it times at -0.716 ns of slack at the slow library and -0.724 ns at the fast one, both on the path from the thermometer pins into their flip-flops: at ss_cold the last flop decides 0.74 ns after the falling edge that takes it. Both slack rows stay in `signoff/pending`. The planted logic fault (a wrong neighbour in the bubble vote) and the planted circuit fault (the bias pins of the last TDC stage swapped on both lines, caught by the model's INL at tt) were both caught in the sign-off.
+
+The trim bench gives figures on its mismatch samples wherever the offset stays in the corner run's ±16 mV window. At tt every sample ends within -1.25 to +0.75 mV and within one code of its optimum, and at ff_cold all eight end within ±3 mV, though up to three codes from their optimum. Away from 27 C and 1.2 V the offset drifts with the LSB spread. The noise is an estimate from .noise of the delay pair and the first latch, not a transient figure, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+One wrong code stays after over-range at ss_cold, and after a full-scale step at ss_hot and ss_cold: at the ss corners the LSB is so large that the bench's levels, the code centres of a 7.5 mV LSB, sit near transitions, where what is left of the chain's memory decides the code. At ss_cold neither over-range flag fires at ±0.5 V, and the thermometer itself gives 15 and 0 there.
 
 ## Simulation cost
 
-One conversion of the whole macro costs 12 to 16 CPU seconds in a sign-off, with eight runs on eight cores: the procedure took 404 to 483 s for its 31 conversions and 2 warm-ups, the trim bench's corner runs 210 to 252 s for 17 conversions, and the transfer's bisections 517 s for 32. Alone on the machine a conversion at tt costs about 12 s (one `overrange` run of 106 ns, 125 CPU s). The runs use trapezoidal integration, reltol 1e-4, a 50 ps step limit, KLU and trtol at 1, which ngspice forces with the `d_cosim` logic present. The settings were checked on `ta` at tt against reltol=1e-5: the chord gains came out up to 2.3 % higher, not within the 1 % aimed at, and xtrtol of 3, 7 or 15 moved them by up to 13 %, so no cheaper setting is used; a 500 ps step limit, tried on the code benches, stopped one trim run (`doc/failures.md`). On `staircase` and `transfer` at tt, reltol=1e-5 kept the procedure's codes and every staircase code, and moved the transfer's transitions by at most 0.25 mV (0.03 LSB).
+A conversion of the whole macro costs 20 to 25 CPU seconds in a sign-off on this machine today, with eight runs on eight cores, where the last release measured 12 to 16 s: the same trim run at tt took 1,131 to 1,137 CPU s in an aborted sign-off of commit ab1fa40 against 614 to 688 s in the sign-off of 5619bcf, so the cost per conversion depends on the machine. The runs use trapezoidal integration, reltol 1e-4, a 50 ps step limit, KLU and trtol at 1, which ngspice forces where the `d_cosim` logic is present and the benches without it set themselves. Each looser setting that was tried (reltol 2e-4 and 5e-4, xtrtol 2, step limits of 100, 200 and 500 ps) either moved the procedure's codes or saved under 5 %, and a conversion's time goes with its device count, about a third in the fifteen strongarms (`doc/failures.md`).
 
-Against the last release the sign-off's runs took 44 % less CPU time. Most of it comes from running each distinct procedure once (3 for `staircase` and `transfer` in place of 10, 24 for `trim` in place of 40); the TDC flop without its latch took about 7 % off a conversion. The sign-off of the `.ci/run` above took 3,713 s of wall time in its spec check on eight cores (the whole `.ci/run` 62 minutes), and its runs took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own time for the others:
+Without shared procedure runs the trim bench needs 40 runs of about 19 CPU minutes, some 45,000 CPU seconds, and the model's agreement about 30 CPU minutes a corner, which together would take CI past its 120 minutes. Both run outside the sign-off, from `benches/sweeps.toml` (`make trim`, `make agreement`), and their rows stay in `signoff/pending`. The `transfer` bench left the sign-off too, because `staircase` now bisects the same outer transitions after its levels. Neither `make trim` nor `make transfer` was run on this release, so the untrimmed LSB of the last release (7.10 mV at tt, 6.62 mV at ff_cold, more than 30 % off elsewhere) and its trim figures stand as they were measured there. The runs of the sign-off in the `.ci/run` of commit b448f1c took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own analysis time for the decks:
 
-| Bench | Runs | Procedures run | Conversions a run | Each (s) | Total (s) |
-|---|---|---|---|---|---|
-| `trim` | 40 | 24 | procedure 31 to 36 where run, corner offsets 17 | 114 to 688 | 17,949 |
-| `transfer` | 5 | 1 | procedure 31 where run, four bisections 32 | 467 to 983 | 2,975 |
-| `staircase` | 5 | 2 | procedure 31 where run, levels 19 | 288 to 780 | 2,480 |
-| `ta` | 5 | | 12 | 166 to 208 | 951 |
-| `overrange` | 5 | | 10 | 156 to 186 | 846 |
-| `step` | 5 | | 9 | 134 to 161 | 750 |
-| `power` | 1 | | 13, logic at transistor level | 440 | 440 |
-| `startup`, `stability`, `noise` | 15 | | | 2 to 8 | 70 |
-| sum | 81 | 27 | | | 26,461 |
+| Bench | Runs | Conversions a run | Each (s) | Total (s) |
+|---|---|---|---|---|
+| `staircase` | 5 | procedure 31 and 2 warm-ups, then 2 warm-ups, 2 at the first level, 16 levels and two bisections of 5 steps | 1,323 to 1,403 | 6,888 |
+| `linearity` | 5 | block runs 21 without the logic, then the model in Icarus | 464 to 545 | 2,543 |
+| `ta` | 5 | 14 without the logic | 288 to 322 | 1,540 |
+| `overrange` | 5 | 10 | 194 to 239 | 1,097 |
+| `step` | 5 | 9 | 200 to 230 | 1,100 |
+| `power` | 1 | 13, logic at transistor level | 651 | 651 |
+| `capture` | 5 | 9 without the logic | 112 to 141 (wall) | 643 |
+| `flow` | 1 | OpenROAD flow and OpenSTA | 193 | 193 |
+| `startup`, `stability`, `noise`, `logic` | 16 | | 1 to 14 | 108 |
+| sum | 48 | | | 14,762 |
 
-For the runs that stopped on an unbracketed search (`transfer` at ss_hot, ss_cold and ff_hot, and 10 trim runs), which print no `cpu_s`, the time is taken from the time stamps of their decks and logs. That is still more than twice the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and the longest trim, staircase and transfer runs take 11 to 16 minutes, over the 10 minutes aimed at. `signoff/pending` carries this as `sign_off_budget`.
+The sign-off's spec check took 1,917 s of wall time on eight cores, its two faults 545 s, and the whole `.ci/run` 42 minutes. The longest runs are the five staircases, 22 to 23 minutes each, over the 10 minutes aimed at. The sum is still over the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and `signoff/pending` carries it as `sign_off_budget`; with the trim bench and the model's agreement the sign-off would need about 69,000 CPU seconds. A cheaper TDC, with fewer devices in its flops and chains, is the lever left.
 
 ## Crossed corners
 
@@ -188,6 +203,7 @@ The project needs the tools of this machine's `chip` image: ngspice 45 with the 
 | `make test` | builds everything and runs the project's own tests (the command that `.ci/run` calls) |
 | `make signoff` | runs `signoff run signoff/necstep.toml` whole |
 | `make transfer` | bisects the outer transitions trimmed and at LSB code 8 at every corner, outside CI, into `build/transfer/` |
+| `make trim` | runs the trim bench on its 8 mismatch samples at every corner, outside CI, into `build/trim/` |
 | `make agreement` | runs the model against the transistors at every corner, outside CI, into `build/agreement/` |
 | `make crossed` | runs the block benches at the crossed corners, outside CI, into `build/crossed/` |
 
