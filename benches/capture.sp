@@ -1,14 +1,7 @@
 necstep capture margins of the thermometer and flags at the logic's pins
 .param trim_code=16 lsb_code=8
 .include benches/harness.inc
-.include benches/stored_trim.inc
-
-* static offset code in place of the logic
-vt4 t4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
-vt3 t3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
-vt2 t2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
-vt1 t1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
-vt0 t0 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+.include benches/static_codes.inc
 
 * two warm-ups at mid-scale, then mid-scale, both full scales, codes 1 and 14, both over-range sides
 vlevel level 0 pwl(0 3.75m 26n 3.75m 26.05n 3.75m 36n 3.75m 36.05n 60m 46n 60m 46.05n -60m

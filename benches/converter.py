@@ -118,10 +118,6 @@ T_INV_AFTER = ("meas tran tap_span trig v(xdut.xtdc.tap3) val=0.5 cross=1 targ v
                'echo "t_inv_ps = $&t_inv_ps"')
 
 
-def staircase_body(offset_code, lsb_code):
-    return f".param trim_code={offset_code} lsb_code={lsb_code}\n.include benches/staircase.inc"
-
-
 def write(folder, file_name, text):
     path = os.path.join(folder, file_name)
     with open(path, "w") as handle:
