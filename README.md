@@ -122,7 +122,7 @@ The converter in this release is the first cut's chain with the rebuilt bias: th
 (1) From `signoff sim signoff/necstep.toml tracking_bias` at each corner while the bias was designed; the sign-off runs only benches that a row reads.
 (2) Not measured: at ss_hot and ss_cold the outer transitions lay outside the staircase's windows (±12 mV around ±52.5 mV), so the LSB there is more than 20 % from 7.5 mV.
 (3) 12 of the 15 transistor transitions lay more than 3 mV from the model's, outside the bisection's bracketed part of its ±6 mV window; the bench counts each such transition as 0.8 LSB.
-(4) From `signoff sim` runs of `benches/model.py` (schematic, outside CI, commits 85c4fce to b448f1c, whose model and benches are the same as those of b448f1c); `make agreement` runs it now. With ±6 mV windows in three steps the figure resolves about 0.2 LSB.
+(4) From `signoff sim` runs of `benches/model.py` (schematic, outside CI): ss_hot and ff_cold on commit 85c4fce, whose model and bench are those of b448f1c, and tt, ss_cold and ff_hot on the working tree just before it, whose later edits added checks and a figure but changed no fitted value. `make agreement` runs it now. With ±6 mV windows in three steps the figure resolves about 0.2 LSB.
 (5) From the sign-off of commit 5619bcf, the last that ran the trim bench; the bench itself has not changed since, except that every run now simulates its own procedure. `make trim` runs it now.
 
 At tt every staircase code is exact with an LSB of 7.45 mV, and at ff_cold the trimmed converter is exact too. At the ss corners the LSB search lowers the code to 6 at 27 C, and at 105 C and -40 C the LSB grows far beyond the trim's reach: K falls to 0.51 to 0.65 ps/mV while the first cut's TDC stage, a gate delay, slows by about half, and at ss_cold the first cut's amplifier gain falls to 2.8 (see `doc/failures.md`). Over ±25 ps the amplifier's greatest chord gain is 9.56 at ss_hot, inside the 9.6 of ta_gain_max. The converter draws 0.512 mW at tt and 100 MS/s with the logic at transistor level (0.385 mW macro, 0.128 mW logic).
