@@ -280,19 +280,25 @@ def trim(context):
 BENCHES = {"staircase": staircase, "transfer": transfer, "trim": trim}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print("usage: converter.py {" + "|".join(BENCHES) + "}", file=sys.stderr)
-        return 2
+def finish(script, bench, errors=()):
+    """Runs a command bench on the corner's context and prints its figures with the CPU time of
+    its simulations; a failed bench prints why and returns 1."""
     try:
-        result = BENCHES[argv[1]](Context())
-    except (BenchError, figures.FigureError, OSError, KeyError) as error:
-        print(f"converter.py: {error}", file=sys.stderr)
+        result = bench(Context())
+    except (BenchError, figures.FigureError, OSError, KeyError, *errors) as error:
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = usage.ru_utime + usage.ru_stime
     figures.print_figures(result)
     return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print("usage: converter.py {" + "|".join(BENCHES) + "}", file=sys.stderr)
+        return 2
+    return finish("converter.py", BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

@@ -17,7 +17,6 @@ the same part without noise, and parts.log in the run's folder lists every part.
 import os
 import random
 import re
-import resource
 import subprocess
 import sys
 
@@ -277,16 +276,7 @@ def bench(context):
 
 
 def main():
-    try:
-        result = bench(converter.Context())
-    except (BenchError, model_blocks.ModelError, converter.BenchError, figures.FigureError, OSError,
-            KeyError) as error:
-        print(f"linearity.py: {error}", file=sys.stderr)
-        return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_s"] = usage.ru_utime + usage.ru_stime
-    figures.print_figures(result)
-    return 0
+    return converter.finish("linearity.py", bench, (BenchError, model_blocks.ModelError))
 
 
 if __name__ == "__main__":

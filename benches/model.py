@@ -114,16 +114,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: model.py", file=sys.stderr)
         return 2
-    try:
-        result = run(converter.Context())
-    except (ModelBenchError, model_blocks.ModelError, converter.BenchError, figures.FigureError, OSError,
-            KeyError) as error:
-        print(f"model.py: {error}", file=sys.stderr)
-        return 1
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result["cpu_s"] = usage.ru_utime + usage.ru_stime
-    figures.print_figures(result)
-    return 0
+    return converter.finish("model.py", run, (ModelBenchError, model_blocks.ModelError))
 
 
 if __name__ == "__main__":

@@ -167,3 +167,31 @@ def test_staircase_without_an_outer_transition_keeps_its_codes(capsys):
 def test_staircase_with_a_code_missing_fails():
     with pytest.raises(converter.figures.FigureError):
         converter.staircase(FakeContext(CODES.replace("code07 = 7\n", "")))
+
+
+@pytest.fixture
+def corner_environment(tmp_path, monkeypatch):
+    (tmp_path / "header.sp").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_finish_prints_figures_and_cpu_time(corner_environment, capsys):
+    assert converter.finish("x.py", lambda context: {"lsb_mv": 7.5}) == 0
+    printed = converter.figures.read_values(capsys.readouterr().out)
+    assert printed["lsb_mv"] == 7.5 and "cpu_s" in printed
+
+
+def test_finish_fails_on_a_bench_error_and_on_its_own_errors(corner_environment, capsys):
+    def failing(context):
+        raise converter.BenchError("not bracketed")
+
+    def own(context):
+        raise ValueError("garbled")
+
+    assert converter.finish("x.py", failing) == 1
+    assert converter.finish("x.py", own, (ValueError,)) == 1
+    assert "x.py: garbled" in capsys.readouterr().err
+    with pytest.raises(ValueError):
+        converter.finish("x.py", own)
