@@ -260,3 +260,9 @@ Fix: none in this release. The first cut's amplifier, whose gain falls to 2.8 at
 The model met its agreement with the transistors within 0.10 LSB over all 15 transitions at tt and at ff_hot (`make agreement`, schematic), but at ss_cold only transitions 6, 8 and 10 lay inside the ±6 mV windows around the model's, which the bench counts as 0.8 LSB. At ss_cold the chain's gain is 2.75 and t_inv 74 ps, so at LSB code 8 its transitions spread from about -210 to +210 mV, and the flags never fire. The likeliest cause is flop thresholds that differ from one flop to the next there, which one common flop offset in the model does not hold; this was not confirmed.
 
 Fix: none in this release. `model_agreement` stays in `signoff/pending`.
+
+## Trim bench too long for the sign-off
+
+Without shared procedure runs, a sign-off of commit ab1fa40 in a clean clone ran each trim run at tt for 1,131 to 1,137 CPU seconds (about 19 minutes each, against 614 to 688 s in the sign-off of 5619bcf on the same machine), and the staircase runs for about 23 minutes. At that rate the 40 trim runs alone needed some 45,000 CPU seconds, and the whole `.ci/run` would have passed CI's 120 minutes, so the run was stopped after 34 minutes.
+
+Fix: the trim bench and the model's agreement bench run from `benches/sweeps.toml` (`make trim`, `make agreement`), outside the sign-off, and their rows stay in `signoff/pending`. The sign-off of b448f1c then took 42 minutes. A TDC with fewer devices is needed to bring them back.
