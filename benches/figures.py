@@ -218,7 +218,16 @@ def step(values):
     return wrong_codes(values, STEP)
 
 
-BENCHES = {"ta": ta, "overrange": overrange, "step": step}
+def ta_core(values, target=8.0):
+    """The amplifier's chord gains as ta judges them, and the largest deviation of any of them
+    from the target gain, in percent."""
+    result = ta(values)
+    gains = [value for name, value in result.items() if re.fullmatch(r"gain_(\d+|25ps)", name)]
+    result["gain_error_pct"] = max(abs(gain - target) for gain in gains) / target * 100
+    return result
+
+
+BENCHES = {"ta": ta, "ta_core": ta_core, "overrange": overrange, "step": step}
 FOLDER_BENCHES = {"startup": startup}
 
 

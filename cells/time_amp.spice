@@ -1,4 +1,4 @@
-.subckt time_amp_path vdd vss x vbn_m xb xd xdb
+.subckt time_amp_path vdd vss x vbn_m xb xd xdb n1
 
 * complement of the direct edge
 xcp xb x vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ closes the other latch window
@@ -8,7 +8,6 @@ xcn xb x vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.2
 xop n1 x vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ reset only
 xon n1 x m1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ switch, small drop
 xos m1 vbn_m vss vss sg13_lv_nmos w=3.5u l=0.5u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ 17 uA from i_m, t_off near 3.5 t_inv keeps the artanh bend under 3 %
-xcw1 n1 vss cparasitic c=1f
 
 * delayed edge and its complement
 xdp xd n1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ sharp edge for the latch
@@ -65,10 +64,10 @@ xl2n lose lb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 
 .ends
 
-.subckt time_amp vdd vss a b rst vbn_m vbp_m vbn_g vbp_g start stop ovp ovn
+.subckt time_amp vdd vss a b rst vbn_m vbp_m vbn_g vbp_g start stop ovp ovn offa offb
 
-xpa vdd vss a vbn_m ab ad adb time_amp_path
-xpb vdd vss b vbn_m bb bd bdb time_amp_path
+xpa vdd vss a vbn_m ab ad adb offa time_amp_path
+xpb vdd vss b vbn_m bb bd bdb offb time_amp_path
 
 * reset and the replica of the latch common mode
 xrstp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives four switch gates

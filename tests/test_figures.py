@@ -126,6 +126,24 @@ def test_ta_sign_of_output():
     assert figures.ta(values)["gain_min"] == pytest.approx(-8.0)
 
 
+@pytest.mark.parametrize("order", [(6.0, 8.8), (8.8, 6.0)])
+def test_ta_core_error_is_the_worst_chord_both_orders(order):
+    # chords of 6 and 8.8 lie 25 % and 10 % from 8, so the error is 25 % whichever comes first
+    result = figures.ta_core(ta_values({1: order[0], 3: order[1], 4: order[1]}))
+    assert result["gain_error_pct"] == pytest.approx(25.0)
+
+
+def test_ta_core_error_of_a_double_gain():
+    assert figures.ta_core(ta_values({1: 16.0, 3: 16.0, 4: 16.0}))["gain_error_pct"] == pytest.approx(100.0)
+    assert figures.ta_core(ta_values({1: 8.0, 3: 8.0, 4: 8.0}))["gain_error_pct"] == pytest.approx(0.0)
+
+
+def test_ta_core_swapped_output_is_far_off():
+    values = ta_values({1: 8.0, 3: 8.0, 4: 8.0})
+    values["out_p1"], values["out_m1"] = values["out_m1"], values["out_p1"]
+    assert figures.ta_core(values)["gain_error_pct"] == pytest.approx(200.0)
+
+
 def test_command_fails_on_missing_file(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "benches" / "figures.py"), "ta",
                              str(tmp_path / "absent.log")], capture_output=True, text=True)

@@ -13,6 +13,8 @@ Necstep is a 4-bit, 100 MS/s time-domain flash digitizer for IHP SG13G2. It is a
 
 The blocks are hand-written SPICE subcircuits in `cells/`, one block a file, and `cells/necstep.spice` connects them with the estimated wire loads between blocks. The logic is synthesisable SystemVerilog in `rtl/` and runs in every bench that reads codes through ngspice's `d_cosim` with Icarus Verilog. The power bench simulates its synthesised netlist on the kit's standard cells instead, and `ta`, `capture` and the model's block runs, which read no codes, run without it. A real-number model of the analog channel in `model/` serves the linearity records and the chip's own simulations.
 
+The datasheet, with the pins, timing, power-up, the tester procedure and the characteristics at every corner, is [doc/datasheet.md](doc/datasheet.md).
+
 ## Bias and trims
 
 `bias` makes three currents on rppd, each with its own start-up path, and `en` low turns them all off.
@@ -173,29 +175,9 @@ The block benches were also run once, outside CI, at the crossings that the lock
 
 Nothing in the bias failed at a crossing: every step of the LSB trim stays monotonic, every loop keeps more than 45 degrees and every current settles well within 5 us. The first cut's amplifier misses the 6.4 of ta_gain_min at ff, 1.32 V, -40 C with wcs passives (5.86), as it does at ff_cold, and the case is listed in `signoff/pending`; it ran at every other crossing.
 
-## Rebuilt chain, not in this release
-
-A second version of the chain was built on the plan's tracking rules: one starved cell for the TDC stages and the lines, the lines' tails on I_R, an amplifier whose T_off is the difference of two identical I_M stages, and a TDC that freezes its detectors in place of flip-flops (169 devices against 450). Each block was simulated alone at the five corners in its own bench (`tracking_cell`, `tracking_core`, schematic, during its design; these runs were not repeated in the sign-off):
-
-| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| TDC stage t_inv (ps) | 132 | 174 | 166 | 122 | 105 |
-| plain / slewing part t_g / t_s (ps) | 64 / 60 | 98 / 70 | 87 / 75 | 50 / 58 | 48 / 48 |
-| elasticity of the stage delay | 0.46 | 0.40 | 0.44 | 0.51 | 0.48 |
-| LSB factor 1 + t_g / t_s | 2.06 | 2.39 | 2.17 | 1.87 | 1.99 |
-| amplifier T_off (ps) | 193 | 252 | 288 | 150 | 148 |
-| amplifier tau (ps) | 759 | 1078 | 884 | 720 | 556 |
-| chord gain, least / greatest up to 25 ps | 7.78 / 8.15 | 8.75 / 9.10 | 6.82 / 7.36 | 7.43 / 7.97 | 7.01 / 7.57 |
-| latch reset residue, difference / common mode (mV) | 0.002 / 0.028 | 0.006 / 0.060 | 0.039 / 0.177 | 0.001 / 0.016 | 0.0005 / 0.011 |
-| K of the second delay pair (ps/mV) | 1.32 | 0.61 | 0.49 | 1.95 | 1.66 |
-| 2 / g_m share of Rs_eff | 0.38 | 0.35 | 0.28 | 0.47 | 0.36 |
-| K / (t_inv / 60 mV), third delay pair | 1.02 | 0.91 | 1.06 | 1.04 | 1.08 |
-
-The amplifier met the gain rows at every corner and the third delay pair's K followed its bench's TDC stage within 10 %, but the TDC stage stayed half plain delay, which alone moves the LSB by -7 to +15 % from 27 C, and the chain did not convert at tt when the blocks were joined (ten of the sixteen staircase codes wrong). `doc/failures.md` gives the causes, and the blocks remain in the repository's history. The rebuilt amplifier was also put alone into this release's chain once more: it met both gain rows on `ta` at every corner (6.82 / 7.21 at ss_cold, 8.86 / 9.26 at ss_hot, with a 500 ps step limit), but at ss_hot its outputs came 3.9 to 4.2 ns after the rising edge of `clk`, the flops decided after the falling edge on which the logic takes them, and codes read 0 at +48.75 mV (`step`, `overrange`, run outside the sign-off). It needs the timeout of the plan (R23) and a later sampling edge.
-
 ## Getting started
 
-The project needs the tools of this machine's `chip` image: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, OpenROAD and OpenSTA with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and `signoff/pending` lists every row that is not met yet.
+The project needs the tools of this machine's `chip` image: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, OpenROAD and OpenSTA with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with pytest and matplotlib (for the datasheet's plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and `signoff/pending` lists every row that is not met yet.
 
 | Command | What it does |
 |---|---|
@@ -206,6 +188,7 @@ The project needs the tools of this machine's `chip` image: ngspice 45 with the 
 | `make trim` | runs the trim bench on its 8 mismatch samples at every corner, outside CI, into `build/trim/` |
 | `make agreement` | runs the model against the transistors at every corner, outside CI, into `build/agreement/` |
 | `make crossed` | runs the block benches at the crossed corners, outside CI, into `build/crossed/` |
+| `python3 doc/datasheet.py VALUES_CSV RUN_NAME` | rewrites the characteristics tables and plots of `doc/datasheet.md` from a sign-off's `spec/values.csv`, with a trim run's values and name as optional third and fourth arguments |
 
 `bash .ci/run` installs what is missing, builds from source, runs the tests and every configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -220,4 +203,4 @@ The project needs the tools of this machine's `chip` image: ngspice 45 with the 
 | `flow/` | the synthesis script for the power bench, the converter to a SPICE netlist in the kit's pin order, and the OpenROAD flow with its constraints |
 | `signoff/` | `necstep.toml`, the copied limits and `pending` |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst` and `failures.md` |
+| `doc/` | the datasheet and its script and plots, `design_review.rst` and `failures.md` |

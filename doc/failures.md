@@ -140,6 +140,28 @@ With the rebuilt bias, delay pair, amplifier and TDC connected, the procedure at
 
 Fix: this release converts with the first cut's delay pair, amplifier, TDC and clock generator, and takes only the rebuilt bias. The delay pair's tail and floor currents now come from I_R, so that the LSB trim acts on K. The rebuilt blocks are kept in the repository's history with their benches.
 
+## Rebuilt chain: block figures at the corners
+
+A second version of the chain was built on the plan's tracking rules: one starved cell for the TDC stages and the lines, the lines' tails on I_R, an amplifier whose T_off is the difference of two identical I_M stages, and a TDC that freezes its detectors in place of flip-flops (169 devices against 450). Each block was simulated alone at the five corners in its own bench (`tracking_cell`, `tracking_core`, schematic, during its design, not repeated in a sign-off).
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| TDC stage t_inv (ps) | 132 | 174 | 166 | 122 | 105 |
+| plain / slewing part t_g / t_s (ps) | 64 / 60 | 98 / 70 | 87 / 75 | 50 / 58 | 48 / 48 |
+| elasticity of the stage delay | 0.46 | 0.40 | 0.44 | 0.51 | 0.48 |
+| LSB factor 1 + t_g / t_s | 2.06 | 2.39 | 2.17 | 1.87 | 1.99 |
+| amplifier T_off (ps) | 193 | 252 | 288 | 150 | 148 |
+| amplifier tau (ps) | 759 | 1078 | 884 | 720 | 556 |
+| chord gain, least / greatest up to 25 ps | 7.78 / 8.15 | 8.75 / 9.10 | 6.82 / 7.36 | 7.43 / 7.97 | 7.01 / 7.57 |
+| latch reset residue, difference / common mode (mV) | 0.002 / 0.028 | 0.006 / 0.060 | 0.039 / 0.177 | 0.001 / 0.016 | 0.0005 / 0.011 |
+| K of the second delay pair (ps/mV) | 1.32 | 0.61 | 0.49 | 1.95 | 1.66 |
+| 2 / g_m share of Rs_eff | 0.38 | 0.35 | 0.28 | 0.47 | 0.36 |
+| K / (t_inv / 60 mV), third delay pair | 1.02 | 0.91 | 1.06 | 1.04 | 1.08 |
+
+The amplifier met both gain rows at every corner, and the third delay pair's K followed its bench's TDC stage within 10 %. The TDC stage stayed half plain delay, which alone moves the LSB by -7 to +15 % from 27 C, and the joined chain did not convert at tt (ten of the sixteen staircase codes wrong, see the notes above).
+
+Fix: none in this release. The blocks remain in the repository's history.
+
 ## Faster solver settings moved the amplifier
 
 With the logic in `d_cosim` ngspice sets trtol to 1. On the ta bench at tt with the rebuilt blocks, xtrtol = 7 cut the Newton iterations from 51,300 to 29,500 but moved the amplifier's output for its smallest input by 4 % and the chord gain of a symmetric pair by 8 %, and xtrtol = 3 moved them by 10 % and 7 %. A maximum step of 200 ps in place of 50 ps saved nothing (50,700 iterations). The conversion benches keep trtol at 1 and the 50 ps step. A later check on the first cut's amplifier at tt against reltol=1e-5 found the sign-off's own settings up to 2.3 % high in chord gain, and gear integration with xtrtol of 3, 7 or 15 up to 13 % off, and the rebuilt amplifier in the first cut's chain moved by up to 7 % with xtrtol = 7, so both amplifiers still need trtol at 1.

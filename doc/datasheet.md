@@ -1,0 +1,268 @@
+# Necstep datasheet
+
+Necstep is a 4-bit, 100 MS/s time-domain flash digitizer for IHP SG13G2. It is a hard macro that watches analog nodes and supply droop inside a microcontroller, and converts a differential input of ±60 mV around a common mode of 0.7 V with an LSB of 7.5 mV. The input sets the currents of a pair of current-starved delay lines, so a clock edge leaves the pair as an edge skew. An SR-latch time amplifier with a built-in offset delay stretches the skew by 8, and a 15-stage inverter-chain TDC with sense-amplifier flip-flops counts it in units of one stage delay. The logic turns the thermometer into a binary code and holds the successive-approximation search of the offset trim.
+
+Two trims are set once per part by the tester at 27 C and 1.2 V and stored on the chip. The offset trim is a 5-bit binary-weighted switched MOS load on one delay line, with a nominal step of 1.5 mV of input. The LSB trim is a 4-bit trim of the lines' bias current I_R, 1.5 % a code from -12 % at code 0 to +10.5 % at code 15 (`tracking_bias`, schematic, run during the bias design). A real-number SystemVerilog model of the channel (`model/necstep_model.sv`, with the logic in `model/necstep_channel.sv`) is provided for the chip's simulations in Icarus Verilog and Verilator.
+
+Every figure in this datasheet comes from simulation, in ngspice with the kit's models for the circuits and in Icarus Verilog for the logic and the real-number model, or from the OpenROAD flow of the logic. Each one names the run that made it and says whether it comes from the schematic, an extracted layout or the model.
+
+## Block diagram
+
+```
+ vin_p, vin_n ───┐
+                 ├─ cal_mux ─ delay_pair ─ time_amp ─ tdc ── q1..q15 ──┐
+ vcal_p, vcal_n ─┘    │           │  t4..t0    │ ovp, ovn              ├─ necstep_logic ── code[3:0]
+                     cal          │            └───────────────────────┘       │
+ clk ── clkgen (start edge, reset phase, timeout) ── core, tdc                  └── trim[4:0] ── t4..t0
+ en, l3..l0 ── bias (I_R with the LSB trim, I_M, I_G) ── every analog block
+```
+
+| Block | Function |
+|---|---|
+| `bias` | Three currents on rppd resistors, each with its own start-up path: I_R for the delay lines (4-bit LSB trim on pins `l3` to `l0`), I_M for the offset delay, the TDC and the timeout, and a constant-gm current I_G for the latches. `en` low turns all of them off. |
+| `cal_mux` | Transmission gates that pass `vin_p`/`vin_n`, or with `cal` high `vcal_p`/`vcal_n`, to the delay pair. |
+| `delay_pair` | Signal line P and reference line N, starved by a resistor-degenerated input pair. Line P carries the 5-bit offset trim load and line N a fixed copy of it at code 16. |
+| `time_amp` | Two SR latches with the built-in offset delay, and the over-range flags `ovp` and `ovn`. |
+| `tdc` | 15 starved stages and 15 strongarm sense amplifiers with a small inverter on each output. The stop edge reaches every flip-flop through a balanced tree. |
+| `clkgen` | Clock buffer, start edge, reset phase and the timeout that clocks the flip-flops when the amplifier gives no stop edge. |
+| `necstep_logic` | Thermometer and flag registers, bubble suppression by a vote of three neighbours, over-range forcing to 15 or 0, the output register and the offset search `trim_search`. |
+
+The delay pair and the time amplifier form the `core`, which is laid out as one common-centroid leaf. The analog top is `cells/necstep.spice` and the logic is `rtl/necstep_logic.sv`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `vdd`, `vss` | supply | One supply for the analog blocks and the logic |
+| `vin_p`, `vin_n` | analog input | Monitored input, converted while `cal` is low |
+| `vcal_p`, `vcal_n` | analog input | Tester levels, converted while `cal` is high |
+| `clk` | input | Conversion clock, 100 MHz, 50 % duty |
+| `en` | input | Enables the bias when high |
+| `rst_n` | input | Asynchronous reset of the logic, active low |
+| `cal` | input | Selects `vcal_p`/`vcal_n` when high, static during conversion |
+| `l3` to `l0` (`lsb_trim[3:0]`) | input | LSB trim code, static, from the chip's trim register. A higher code gives a larger LSB. |
+| `trim_start` | input | Starts the offset search. It is taken on a falling edge of `clk` at which it is high after being low. |
+| `trim_load` | input | Loads `trim_value[4:0]` into the offset trim on a falling edge of `clk` |
+| `trim_value[4:0]` | input | Stored offset trim code |
+| `code[3:0]` | output | Output code, registered on the rising edge of `clk` |
+| `trim[4:0]` | output | Offset trim code in use |
+| `trim_done` | output | High from the end of an offset search until the next search or load |
+
+Inside the macro the logic and the analog top are connected as follows.
+
+| Analog top (`necstep`) | Logic (`necstep_logic`) | Function |
+|---|---|---|
+| `q1` to `q15` | `therm[1]` to `therm[15]` | Thermometer from the TDC flip-flops, valid while `clk` is high |
+| `ovp`, `ovn` | `over_pos`, `over_neg` | Over-range flags of the time amplifier |
+| `t4` to `t0` | `trim[4]` to `trim[0]` | Offset trim code, line P's switched load |
+
+The wide mode (a static input `wide`, for a 10 mV LSB over ±80 mV) was not part of the design that the CI sign-off of ec482c0 ran, so this datasheet lists no pin and gives no figure for it.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Junction temperature | -40 to 105 C |
+| Input range | ±60 mV differential |
+| Input common mode | 0.7 V |
+| Clock | 100 MHz, 50 % duty |
+| Trim conditions | 27 C, 1.2 V, `cal` high |
+
+The characteristics are given at five corners.
+
+| Corner | MOS | Supply (V) | Temperature (C) | Resistors, capacitors and HBT |
+|---|---|---|---|---|
+| tt | typical | 1.2 | 27 | typical |
+| ss_hot | slow | 1.08 | 105 | wcs |
+| ss_cold | slow | 1.08 | -40 | wcs |
+| ff_hot | fast | 1.32 | 105 | bcs |
+| ff_cold | fast | 1.32 | -40 | bcs |
+
+The testbenches drive each input through 1 kOhm and the clock through a kit inverter (`sg13g2_inv_1`), load every thermometer and flag pin with 4 fF, and simulate the schematics with junction areas and estimated wire loads.
+
+## Characteristics
+
+Every conversion testbench first runs the tester procedure at 27 C and 1.2 V on the corner's process and then converts at the corner with the two codes found, so the figures are those of a trimmed part. The input-referred noise is an estimate from .noise of the delay pair and the latch, because ngspice has no periodic noise analysis and its devices are silent in transient. The trim rows run on 8 fixed-seed mismatch samples at each corner, in a run outside the sign-off (`make trim`).
+
+<!-- generated by doc/datasheet.py: begin -->
+
+The tables below were written by `doc/datasheet.py` from the values of the CI sign-off of ec482c0. In the Source column, schematic means that at least one analog block was simulated from its SPICE netlist with estimated wire loads, extracted means that every block came from its extracted layout, and configured means that the run holds no analog block (the logic's RTL around the model, or its routed netlist). A model row gives the real-number model, whose parameters come from block runs on the netlist named. A row with samples gives the least and the greatest sample. A figure that the values do not hold reads not run, and a corner at which the specification sets no figure reads not specified. Stretch rows gate nothing.
+
+### Conversion after the tester procedure
+
+From the CI sign-off of ec482c0.
+
+| Characteristic | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|
+| Staircase codes not exact, 16 levels at code centres, 100 MS/s | codes | at most 0 | 0 | not specified | not specified | not specified | not specified | schematic |
+| Staircase steps where the code falls | steps | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic |
+| Codes never produced on the staircase | codes | at most 0 | 0 | 8 | 12 | 2 | 0 | schematic |
+| Largest code error on the staircase | LSB | at most 1 | 0 | 4 | 6 | 1 | 0 | schematic |
+| LSB by end-point fit | mV | 6.375 to 8.625 | not run | not run | not run | not run | not run | not run |
+| Wrong codes after steps to +0.5 V and -0.5 V and back | codes | at most 0 | 0 | 0 | 1 | 0 | 0 | schematic |
+| Wrong codes after full-scale steps out of over-range | codes | at most 0 | 0 | 1 | 1 | 0 | 0 | schematic |
+
+### Time amplifier
+
+From the CI sign-off of ec482c0.
+
+| Characteristic | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|
+| Least chord gain over a ±25 ps input | s/s | at least 6.4 | 8.341 | 9.147 | 2.73 | 7.589 | 6.05 | schematic |
+| Greatest chord gain over a ±25 ps input | s/s | at most 9.6 | 8.374 | 9.556 | 2.974 | 7.635 | 6.152 | schematic |
+
+### Offset trim on mismatch samples
+
+From the CI sign-off of ec482c0.
+
+| Characteristic | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|
+| Input offset after the tester procedure | mV | -3 to 3 | not run | not run | not run | not run | not run | not run |
+| Offset code found against the optimum at the corner | codes | at most 1 | not run | not run | not run | not run | not run | not run |
+| Input offset at offset code 16 | mV | printed | not run | not run | not run | not run | not run | not run |
+
+No trim run was given to `doc/datasheet.py`, so these rows hold only what the CI sign-off of ec482c0 recorded, and `doc/trim_offsets.png` was not made. The trim bench runs outside the sign-off (`make trim`, 8 mismatch samples at each corner).
+
+### Noise and linearity
+
+From the CI sign-off of ec482c0.
+
+| Characteristic | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|
+| Input-referred noise, estimate from .noise of the delay pair and latch | uV | printed | 1536 | 2180 | 1817 | 1400 | 1237 | schematic |
+| Static INL after the tester procedure, end-point fit | LSB | at most 0.75 | 0.08 | 0.07194 | 1.106 | 0.07183 | 0.1709 | model on schematic block runs |
+| Model against transistors, worst of 15 transitions | LSB | at most 0.5 | not run | not run | not run | not run | not run | not run |
+
+### Bias
+
+From the CI sign-off of ec482c0.
+
+| Characteristic | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|
+| Bias settled within 2 % after the supply ramp | us | at most 5 | 0.0625 | 0.4825 | 0.4425 | 0.1575 | 0.0275 | schematic |
+| Least phase margin of the bias loops | deg | at least 45 | 68.54 | 78.04 | 71.87 | 66.68 | 54.11 | schematic |
+
+### Capture of the thermometer
+
+From the CI sign-off of ec482c0.
+
+| Characteristic | Unit | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|
+| Last flop decision or flag to the falling edge that takes it | ns | at least 0 (stretch) | 0.9926 | -0.2091 | 1.203 | 1.805 | 1.866 | schematic |
+| Falling edge to the first flop output or flag cleared | ns | at least 0 (stretch) | 0.5374 | 0.8491 | 1.292 | 0.3802 | 0.3494 | schematic |
+
+### Power and logic
+
+From the CI sign-off of ec482c0.
+
+| Characteristic | Value | Unit | Limit | Where | Source |
+|---|---|---|---|---|---|
+| Supply power at 100 MS/s, logic at transistor level | 0.5122 | mW | at most 0.7 | tt | schematic |
+| Failed cases of the logic bench around the model | 0 | cases | at most 0 | tt | configured |
+| Output bits unknown after reset, in Icarus | 0 | bits | at most 0 | tt | configured |
+| Routing violations after the OpenROAD flow | 0 | violations | at most 0 | tt | configured |
+| Worst slack, slow library, 5 % derate | -0.7159 | ns | at least 0 | tt | configured |
+| Worst slack, fast library, 5 % derate | -0.724 | ns | at least 0 | tt | configured |
+| Static INL at tt, the row that the planted circuit fault reruns | 0.08 | LSB | at most 0.75 | tt | model on schematic block runs |
+
+### Wide mode
+
+From the CI sign-off of ec482c0.
+
+| Characteristic | Value | Unit | Limit | Where | Source |
+|---|---|---|---|---|---|
+| Codes never produced with a 10 mV LSB over ±80 mV | not run | codes | at most 0 (stretch) | tt | not run |
+| Steps where the code falls with a 10 mV LSB over ±80 mV | not run | steps | at most 0 (stretch) | tt | not run |
+
+### Plots
+
+![LSB by end-point fit over the corners, CI sign-off of ec482c0](lsb_corners.png)
+
+![Time-amplifier chord gains over the corners, CI sign-off of ec482c0](ta_gain_corners.png)
+
+![Staircase at tt, CI sign-off of ec482c0](transfer_tt.png)
+
+<!-- generated by doc/datasheet.py: end -->
+
+The tables and plots above are regenerated from a sign-off's values by `python3 doc/datasheet.py VALUES_CSV RUN_NAME`, with a trim run's values and name as optional third and fourth arguments.
+
+## Rows not met
+
+The rows below are not met in this release, and each stands in `signoff/pending` with its record. Figures name their run. All of them come from the schematic, or from the model where a row says so.
+
+| Row | Limit | Figures | Run |
+|---|---|---|---|
+| No missing code | none missing | 8 missing at ss_hot, 12 at ss_cold and 2 at ff_hot | CI sign-off of ec482c0 |
+| Code error | at most 1 LSB | 4 LSB at ss_hot and 6 LSB at ss_cold | CI sign-off of ec482c0 |
+| LSB | 6.375 to 8.625 mV | No value recorded by the sign-off. The staircase's own logs give 7.45 mV at tt, 6.11 mV at ff_hot and 7.39 mV at ff_cold. At ss_hot and ss_cold an outer transition lay outside the ±12 mV window of its bisection, so the LSB there is more than 20 % from 7.5 mV. | CI sign-off of ec482c0, `staircase` logs |
+| Least time-amplifier gain | at least 6.4 | 2.73 at ss_cold and 6.05 at ff_cold | CI sign-off of ec482c0 |
+| Least time-amplifier gain, crossed corner | at least 6.4 | 5.86 at ff, 1.32 V, -40 C with wcs passives | `make crossed`, before the TDC flip-flops lost their latch |
+| Offset after trim | -3 to 3 mV | -1.25 to +0.75 mV at tt and -2.75 to +0.25 mV at ff_cold (8 of 8 samples each), -3.75 to +6.25 mV at ff_hot (6 of 8 within the limit), -7.25 to +11.75 mV on the 5 samples measured at ss_hot (1 within), +13.25 mV on the one sample measured at ss_cold | sign-off of 5619bcf, the last that ran the trim bench |
+| Trim search | at most 1 code from the optimum | 0 to 1 at tt, 0 to 5 at ff_hot, 0 to 3 at ff_cold, 0 on the one sample measured at ss_hot and 6 on the one at ss_cold | sign-off of 5619bcf |
+| Model agreement | at most 0.5 LSB | 0.10 LSB at tt, ff_hot and ff_cold, 0.30 LSB at ss_hot. At ss_cold 12 of the 15 transistor transitions lay outside the ±6 mV windows around the model's, which the testbench counts as 0.8 LSB. | `benches/model.py` outside CI (ss_hot and ff_cold on commit 85c4fce, the other corners on the working tree just before it) |
+| Static INL, model | at most 0.75 LSB | 1.11 LSB at ss_cold, where the procedure leaves an LSB of 22.6 mV | CI sign-off of ec482c0, model |
+| Logic slack, slow and fast library | at least 0 | -0.716 ns and -0.724 ns, on the path from the thermometer pins into their flip-flops | CI sign-off of ec482c0 |
+| Over-range recovery | no wrong code | 1 wrong code at ss_cold | CI sign-off of ec482c0 |
+| Step recovery | no wrong code | 1 wrong code at ss_hot and 1 at ss_cold | CI sign-off of ec482c0 |
+| Capture setup margin (stretch) | at least 0 | -0.21 ns at ss_hot | CI sign-off of ec482c0 |
+| Wide mode (stretch) | none missing, monotonic | not run, the mode was not built | CI sign-off of ec482c0 |
+
+At ss_hot and ss_cold the LSB grows far beyond the reach of the LSB trim. The delay pair's gain does not follow the TDC stage, which is mostly plain gate delay, and at ss_cold the amplifier's gain falls below 3, so codes go missing there. The trim rows were last measured in the sign-off of 5619bcf because the trim bench takes about 45,000 CPU seconds, more than the sign-off's time allows, and the same holds for the model's agreement. The slack rows follow from the capture of the thermometer on the falling edge, which the flow's constraints carry as an input delay that no repair inside the logic can shorten. `doc/failures.md` gives the causes in full.
+
+No layout of the core has been extracted yet, so no figure comes from an extracted layout. The second planted circuit fault and the planted layout fault are not built either.
+
+## Timing
+
+One conversion takes one period of `clk`. The falling edge resets every analog block, so each conversion starts from reset.
+
+| Event | Edge of `clk` |
+|---|---|
+| The start edge enters both delay lines, and the input sets their skew. | rising edge n |
+| The amplifier resolves, and its stop edge or the timeout clocks the TDC flip-flops. | while `clk` is high |
+| The logic registers the thermometer and the over-range flags, and the reset phase of the analog blocks starts. | falling edge after n |
+| `code[3:0]` is registered and stays valid for one period. | rising edge n + 1 |
+
+The latency is one clock period. The code of the conversion launched at rising edge n is valid from rising edge n + 1 to rising edge n + 2. The input should be settled at the rising edge that launches its conversion. The tester changes its levels on the falling edge, half a period ahead.
+
+The thermometer is an analog-to-logic path. Its setup margin is the time from the last flip-flop decision or flag to the falling edge that takes it, and its hold margin the time from that falling edge to the first output cleared by the reset. Both are listed under Capture of the thermometer above.
+
+The offset trim code changes only on falling edges of `clk`, so it is settled for the whole reset phase before the next conversion. A code on `trim_value[4:0]` is taken on the falling edge at which `trim_load` is high. An offset search takes two cycles a bit, one to convert and one to register the code, and `trim_done` rises on the tenth falling edge after the one that takes `trim_start`. `lsb_trim[3:0]` is static. A change of its code settles to 0.2 % within 8 to 12 ns at every corner (`tracking_bias`, schematic, run during the bias design), and within 8.1 to 11.9 ns at the crossed corners (`make crossed`, schematic).
+
+## Power-up
+
+1. Apply the supply with `en` high. The bias currents start through their own start-up paths and settle as given by the bias start-up row above, which is counted from the end of supply ramps of 1 us and 100 us with `en` tied to `vdd`.
+2. Hold `rst_n` low and release it before the first rising edge of `clk`. The reset sets `code` to 0, `trim` to 16 and `trim_done` low. The testbenches release `rst_n` 8 ns before the first rising edge.
+3. Set `lsb_trim[3:0]` to the stored LSB code, and load the stored offset code by `trim_value[4:0]` with `trim_load` high at one falling edge.
+4. Discard the first two conversions, as the conversion testbenches do. No figure in this datasheet was taken from them.
+
+`en` low turns every bias current off. No conversion was simulated with `en` low.
+
+## Tester procedure
+
+The procedure runs once per part, at 27 C and 1.2 V, with `cal` high and the tester's DC levels on `vcal_p` and `vcal_n`. It sets the offset code `t4` to `t0` in the logic and the LSB code `l3` to `l0` from the tester. Levels are differential, and the tester changes them on falling edges of `clk`.
+
+1. Start with `lsb_trim` at 8, and convert twice at 0 mV.
+2. Offset search. Hold `vcal_p` 0.75 mV above `vcal_n`, half a nominal trim step, and assert `trim_start`. The logic starts from code 16 and decides bits 4 to 0 in turn. It keeps a bit when the code registered for its trial is 8 or more, which keeps the highest code whose 7/8 transition lies below the input, so the half step centres the residue on zero. Repeat the search nine times and load the median code through `trim_load`.
+3. LSB search, bit 3 first. Set the bits found so far and the bit under test. Convert +52.5 mV and -52.5 mV, the outer transitions of an ideal converter, eight times each, alternating. Keep the bit when the code at +52.5 mV less the code at -52.5 mV is 14 or more on average, and clear it otherwise, because the LSB then came out too large. Reading both ends cancels the offset to first order.
+4. Offset search again at the final LSB code, as in step 2, with nine searches and the median loaded. The LSB code moves a nulled offset by about one trim step, so the search must be repeated.
+5. Store `trim[4:0]` and the LSB code. Both are loaded at every power-up.
+
+The conversion testbenches on transistors run the same steps without noise and with single decisions: one offset search, one read of each end, and in step 4 a refinement in place of a second search. For that refinement the tester loads the codes on either side of the first result and the result itself, converts each once at the same level, and takes the first code minus two plus the number of codes that read 8 or more. While all three or none read 8 or more it moves the three codes on by two and repeats. In every staircase run of the CI sign-off of ec482c0 this procedure took 31 cycles of `clk`, its two first conversions included, and found these codes (schematic).
+
+| Corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Offset code | 17 | 17 | 17 | 17 | 17 |
+| LSB code | 10 | 6 | 6 | 13 | 13 |
+
+The procedure runs at 27 C and 1.2 V in each case, so ss_hot and ss_cold find the same codes, as do ff_hot and ff_cold.
+
+Noise can reverse a single decision, and a search that makes one decision a bit can then miss by two codes. The `linearity` testbench therefore runs the procedure on 100 model parts in the corner's input-referred noise, once with single searches and eight reads of each end, and once with the median of nine searches (`benches/tester/median_tester.sv`). The parts are drawn with a fixed seed, with offsets uniform from -24.6 to +15.4 mV and an LSB uniform from 0.88 to 1.12 times the model's. They are made-up parts, and no limit applies to them. In that testbench the procedure runs at the corner's own temperature and supply.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Noise in the model (mV rms) | 1.54 | 2.18 | 1.82 | 1.40 | 1.24 |
+| Parts more than one offset code from the optimum, single search, of 100 | 5 | 3 | 3 | 8 | 11 |
+| The same, median of nine searches, of 100 | 0 | 0 | 0 | 1 | 4 |
+
+These figures come from the `linearity` logs of the CI sign-off of ec482c0, from the model with its parameters taken from block runs on the schematic.
