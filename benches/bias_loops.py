@@ -9,7 +9,7 @@ usage: bias_loops.py cells/bias.spice OUT
 """
 import sys
 
-HEAD = (".subckt bias_loops vdd vss en l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g "
+HEAD = (".subckt bias_loops vdd vss en wide l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g "
         "inject_r inject_m inject_g")
 BREAKS = """lbreak_r a a_loop {l_r}
 cbreak_r a_loop inject_r {c_r}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Conversion benches that trim the part first, as production does: staircase, transfer and trim.
+"""Conversion benches that trim the part first, as production does: staircase, stretch, transfer
+and trim.
 
 The first ngspice run takes the corner's header at 27 C and 1.2 V and runs the tester procedure
 of benches/tester/tester.sv on that process (and mismatch sample). The second run converts at the
@@ -26,6 +27,7 @@ LEVEL_STEP_MV = 7.5
 
 # a co-simulation that cannot load only warns in ngspice, so its messages count as errors
 COSIM_FAILURE = r"(?im)^\s*error|unable to open input file|mismatched xspice/co-simulator|^tester: "
+REDEFINED = r"(?i)redefinition of \.subckt (\S+?),? ignored"
 
 
 class BenchError(Exception):
@@ -101,12 +103,13 @@ def procedure_body(root):
     return tester_body(root, arguments, [], 5, True, cal=True)
 
 
-def stored_body(root, offset_code, lsb_code, searches, steps, cal, saves=(), after=(), levels=0):
+def stored_body(root, offset_code, lsb_code, searches, steps, cal, saves=(), after=(), levels=0,
+                level_step=LEVEL_STEP_MV):
     """A run at stored codes: first, with levels, that many code centres one LSB apart, then the
     searches."""
     arguments = [f"+offset_code={offset_code}", f"+lsb_code={lsb_code}", "+settle=1", "+warmup=2"]
     if levels:
-        arguments += [f"+levels={levels}", f"+level_step={LEVEL_STEP_MV}"]
+        arguments += [f"+levels={levels}", f"+level_step={level_step}"]
     return tester_body(root, arguments, list(searches), steps, False, cal=cal, saves=saves, after=after,
                        levels=levels)
 
@@ -136,6 +139,11 @@ def run(folder, name, text):
 def values_of(name, log, returncode=0):
     if returncode != 0 or re.search(COSIM_FAILURE, log):
         raise BenchError(f"{name} failed, see {name}.log")
+
+    # ngspice keeps the first of two definitions and only warns, so the run may have simulated
+    # another view of a block than the sign-off's netlist
+    if redefined := re.findall(REDEFINED, log):
+        raise BenchError(f"{name} defines {', '.join(sorted(set(redefined)))} twice, see {name}.log")
     try:
         return figures.read_values(log)
     except figures.FigureError as error:
@@ -203,6 +211,10 @@ def staircase(context):
                 Search("last_mv", OUTER_MV - STAIRCASE_WINDOW_MV, OUTER_MV + STAIRCASE_WINDOW_MV, 15)]
     values = context.at_corner("staircase", stored_body(context.root, offset_code, lsb_code, searches,
                                                         STAIRCASE_STEPS, cal=False, levels=LEVELS))
+    return staircase_figures(values, offset_code, lsb_code)
+
+
+def staircase_figures(values, offset_code, lsb_code):
     result = figures.staircase(values)
     result.update(offset_code=offset_code, lsb_code=lsb_code)
     if "first_mv" in values and "last_mv" in values:
@@ -210,6 +222,77 @@ def staircase(context):
     else:
         print("converter.py: an outer transition lies outside its window, so lsb_mv is not measured",
               file=sys.stderr)
+    return result
+
+
+# wide mode: 10 mV code centres over +-80 mV, outer transitions at +-70 mV
+WIDE_STEP_MV = 10.0
+WIDE_OUTER_MV = 70.0
+WIDE_WINDOW_MV = 16.0
+FULL_SCALE_MV = 80.0
+FULL_SCALE_CONVERSION = 3
+
+
+def in_wide_mode(body):
+    """The same run with the macro's wide pin high. harness.inc sets wide_mode to 0 and ngspice
+    takes the last definition, so the line must come after its include."""
+    if ".include benches/harness.inc" not in body:
+        raise BenchError("the run does not include the harness, so wide_mode is not set")
+    return "\n".join([body, ".param wide_mode=1"])
+
+
+# The stop meets the timeout at the root of the tdc's clock tree, after the mid-scale stages, so
+# the margin is taken there; the stop at the core's output is printed beside it.
+FULL_SCALE_MEASURES = (("root_stop_s", "xdut.xtdc.treein"), ("core_stop_s", "xdut.stop"),
+                       ("timeout_s", "xdut.tmo"))
+
+
+def full_scale_body(offset_code, lsb_code):
+    """Static codes without the logic, the level held at full scale, the first two conversions
+    as warm-ups."""
+    stop = 10 * (FULL_SCALE_CONVERSION + 1)
+    return in_wide_mode("\n".join([
+        f".param trim_code={offset_code} lsb_code={lsb_code}",
+        ".include benches/harness.inc",
+        ".include benches/static_codes.inc",
+        ".option trtol=1",
+        f"vlevel level 0 {FULL_SCALE_MV / 1000:.4f}",
+        "bsource_p source_p 0 v=0.7+v(level)/2",
+        "bsource_n source_n 0 v=0.7-v(level)/2",
+        ".save v(xdut.xtdc.treein) v(xdut.stop) v(xdut.tmo)",
+        f".tran 50p {stop}n",
+        *(f".meas tran {name} when v({node})={{vdd/2}} rise={FULL_SCALE_CONVERSION}"
+          for name, node in FULL_SCALE_MEASURES),
+    ]))
+
+
+def timeout_margins(values, conversion=FULL_SCALE_CONVERSION):
+    """Time from each stop to the timeout in ps, positive when the timeout comes after the stop.
+    Every edge must lie in the high phase of its own conversion."""
+    launch = 10e-9 * conversion
+    times = {}
+    for name, _ in FULL_SCALE_MEASURES:
+        time = need(values, name)
+        if not launch < time < launch + 5e-9:
+            raise BenchError(f"{name} = {time} lies outside conversion {conversion}")
+        times[name] = time
+    return {"timeout_margin_ps": (times["timeout_s"] - times["root_stop_s"]) * 1e12,
+            "core_stop_margin_ps": (times["timeout_s"] - times["core_stop_s"]) * 1e12}
+
+
+def stretch(context):
+    offset_code, lsb_code = context.procedure()
+    searches = [Search("first_mv", -WIDE_OUTER_MV - WIDE_WINDOW_MV, -WIDE_OUTER_MV + WIDE_WINDOW_MV, 1),
+                Search("last_mv", WIDE_OUTER_MV - WIDE_WINDOW_MV, WIDE_OUTER_MV + WIDE_WINDOW_MV, 15)]
+    values = context.at_corner("stretch", in_wide_mode(stored_body(
+        context.root, offset_code, lsb_code, searches, STAIRCASE_STEPS, cal=False, levels=LEVELS,
+        level_step=WIDE_STEP_MV)))
+    result = staircase_figures(values, offset_code, lsb_code)
+    full_scale = context.at_corner("full_scale", full_scale_body(offset_code, lsb_code))
+    try:
+        result.update(timeout_margins(full_scale))
+    except BenchError as error:
+        print(f"converter.py: {error}, so timeout_margin_ps is not measured", file=sys.stderr)
     return result
 
 
@@ -277,7 +360,7 @@ def trim(context):
     return result
 
 
-BENCHES = {"staircase": staircase, "transfer": transfer, "trim": trim}
+BENCHES = {"staircase": staircase, "stretch": stretch, "transfer": transfer, "trim": trim}
 
 
 def finish(script, bench, errors=()):

@@ -1,6 +1,5 @@
 * conversion harness: supply, clock, inputs through 1 kOhm, the macro and its loads
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include cells/core.spice
 .include cells/necstep.spice
 
 * sparse solver of every conversion bench, integration settings in signoff/necstep.toml
@@ -9,6 +8,10 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 ven en 0 {vdd}
+
+* wide mode, set by a bench after this file
+.param wide_mode=0
+vwide wide 0 {vdd*wide_mode}
 
 * clock: first rising edge at 10 ns, through a kit inverter
 vclock clock_n 0 pulse({vdd} 0 10n 30p 30p 4.97n 10n)
@@ -20,7 +23,7 @@ rinn source_n vin_n 1k
 rcalp source_cal_p vcal_p 1k
 rcaln source_cal_n vcal_n 1k
 
-xdut vdd vss vin_p vin_n vcal_p vcal_n clk en cal t4 t3 t2 t1 t0 l3 l2 l1 l0
+xdut vdd vss vin_p vin_n vcal_p vcal_n clk en cal wide t4 t3 t2 t1 t0 l3 l2 l1 l0
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ovp ovn necstep
 
 * logic input pins and their wiring

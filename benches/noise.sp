@@ -1,4 +1,4 @@
-necstep input-referred noise estimate from .noise of the delay pair and the latch
+necstep input-referred noise estimate from .noise of the core's delay pair and latch
 .param vswitch=0.8 vlatch=0.6
 
 * Transistors are silent in transient, so the noise is estimated from .noise at the switching points.
@@ -7,7 +7,7 @@ necstep input-referred noise estimate from .noise of the delay pair and the latc
 * modulated part of the line delay (141 ps) and the latch window t_off (174 ps). K = 0.816 ps/mV.
 vdd vdd 0 {vdd}
 vss vss 0 0
-xbias vdd vss vdd vdd vss vss vss vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
+xbias vdd vss vdd vss vdd vss vss vss vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
 
 * input at mid-scale through noiseless 1 kOhm sources, so only the macro's own noise is counted
 vin_noise level 0 dc 0 ac 1
@@ -20,18 +20,17 @@ xmux vdd vss vin_p vin_n vin_p vin_n vss inp inn cal_mux
 * delay pair launched, its starved nodes held at the buffer's switching point
 vgo go 0 {vdd}
 vrst rst 0 0
-xlines vdd vss inp inn go rst vbn_r vbp_r vdd vss vss vss vss outp outn delay_pair
-vhold_p xlines.mp 0 {vswitch}
-vhold_n xlines.mn 0 {vswitch}
+xcore vdd vss inp inn go rst vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g vdd vss vss vss vss start stop ovp ovn core
+vhold_p xcore.xlines.mp 0 {vswitch}
+vhold_n xcore.xlines.mn 0 {vswitch}
 hlines_p lines_p 0 vhold_p 1
 hlines_n lines_n 0 vhold_n 1
 
 * first latch inside its window: a has arrived, b has not, so the separating current flows
-va a 0 {vdd}
-vb b 0 0
-xamp vdd vss a b rst vbn_m vbp_m vbn_g vbp_g start stop ovp ovn time_amp
-vhold_x xamp.xl1.x 0 {vlatch}
-vhold_y xamp.xl1.y 0 {vlatch}
+va xcore.a 0 {vdd}
+vb xcore.b 0 0
+vhold_x xcore.xamp.xl1.x 0 {vlatch}
+vhold_y xcore.xamp.xl1.y 0 {vlatch}
 hlatch_x latch_x 0 vhold_x 1
 hlatch_y latch_y 0 vhold_y 1
 

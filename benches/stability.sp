@@ -16,8 +16,8 @@ vinject_m inject_m 0 dc 0 ac {drive_m}
 vinject_g inject_g 0 dc 0 ac {drive_g}
 
 * the cell, and the copy with its loops broken
-xcell vdd vss en l3 l2 l1 l0 cell_nr cell_pr cell_nm cell_pm cell_ng cell_pg bias
-xcopy vdd vss en l3 l2 l1 l0 copy_nr copy_pr copy_nm copy_pm copy_ng copy_pg inject_r inject_m inject_g bias_loops
+xcell vdd vss en vss l3 l2 l1 l0 cell_nr cell_pr cell_nm cell_pm cell_ng cell_pg bias
+xcopy vdd vss en vss l3 l2 l1 l0 copy_nr copy_pr copy_nm copy_pm copy_ng copy_pg inject_r inject_m inject_g bias_loops
 
 * consumer loads at 0.6 V drain-source on both
 vdrain drain 0 0.6

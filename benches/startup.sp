@@ -8,7 +8,7 @@ vcode3 l3 vdd 0
 vcode2 l2 0 0
 vcode1 l1 0 0
 vcode0 l0 0 0
-xdut vdd vss en l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
+xdut vdd vss en vss l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
 
 * consumer loads at 0.6 V drain-source
 vdrain drain 0 0.6

@@ -24,7 +24,7 @@ vclock clock_n 0 pulse({vdd} 0 10n 30p 30p 4.97n 10n)
 xclockdriver clk clock_n vdd vss sg13g2_inv_1
 
 * bias and clock generator as in the macro
-xbias vdd vss en l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
+xbias vdd vss en vss l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
 xclock vdd vss clk vbn_m vbp_m go rst tmo clkgen
 
 * inputs at 0.7 V common mode through 1 kOhm, pairs at +-8.33 to +-66.7 mV after two warm-ups

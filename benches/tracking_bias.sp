@@ -15,7 +15,7 @@ vstep2 l2 l2s pwl(0 0 100n 0 100.05n {-vdd} 200n {-vdd} 200.05n 0 300n 0 300.05n
 vstep1 l1 l1s pwl(0 0 100n 0 100.05n {-vdd} 200n {-vdd} 200.05n 0 300n 0 300.05n {-vdd} 400n {-vdd} 400.05n 0 500n 0 500.05n {-vdd})
 vstep0 l0 l0s pwl(0 0 100n 0 100.05n {-vdd} 200n {-vdd} 200.05n 0 300n 0 300.05n {-vdd} 400n {-vdd} 400.05n 0 500n 0 500.05n {-vdd})
 
-xdut vdd_bias vss en l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
+xdut vdd_bias vss en vss l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
 
 * consumer loads at 0.6 V drain-source, one unit of each rail probed
 vdrain drain 0 0.6

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g
+.subckt bias vdd vss en wide l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g
 
 * enable
 xenp en_b en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static logic, minimum
@@ -14,6 +14,13 @@ xrr2 rr1 rr2 vss rppd w=0.5u l=77.8u $ see xrr1
 xrr3 rr2 rr3 vss rppd w=0.5u l=77.8u $ see xrr1
 xrr4 rr3 vss vss rppd w=0.5u l=77.8u $ see xrr1
 xrca a vss cap_cmim w=12u l=12u $ dominant pole of the core loop
+
+* wide mode
+* The leg parallels the lowest segment, so every finger of the output, trim fingers too, scales by
+* one factor and the trim steps keep their ratios. The switch sits on rr3 so that in normal mode
+* the core loop sees one small drain and not the leg's capacitance.
+xrws rr3 wide rw vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow and short for leakage, a longer one leaks more here, about 1.5 kohm on
+xrwl rw vss vss rppd w=0.5u l=55u $ about 29 kohm with xrws, i_r x 1.19 at tt, which the lsb follows as i_r^1.7 to 4/3
 
 * trimmed output
 xro ob g vdd vdd sg13_lv_pmos w=1u l=2u m=54 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 54 of the 62 fingers at code 8, the diode's compression brings the step to 1.5 %

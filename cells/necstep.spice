@@ -1,9 +1,9 @@
 * necstep top: blocks and the wire loads between them
 
-.subckt necstep vdd vss vin_p vin_n vcal_p vcal_n clk en cal t4 t3 t2 t1 t0 l3 l2 l1 l0
+.subckt necstep vdd vss vin_p vin_n vcal_p vcal_n clk en cal wide t4 t3 t2 t1 t0 l3 l2 l1 l0
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ovp ovn
 
-xbias vdd vss en l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
+xbias vdd vss en wide l3 l2 l1 l0 vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g bias
 xmux vdd vss vin_p vin_n vcal_p vcal_n cal inp inn cal_mux
 xclock vdd vss clk vbn_m vbp_m go rst tmo clkgen
 xcore vdd vss inp inn go rst vbn_r vbp_r vbn_m vbp_m vbn_g vbp_g t4 t3 t2 t1 t0 start stop ovp ovn core

@@ -195,3 +195,71 @@ def test_finish_fails_on_a_bench_error_and_on_its_own_errors(corner_environment,
     assert "x.py: garbled" in capsys.readouterr().err
     with pytest.raises(ValueError):
         converter.finish("x.py", own)
+
+
+def test_redefined_subcircuit_fails():
+    log = "Warning: redefinition of .subckt core, ignored\nlsb_mv = 7.5\n"
+    with pytest.raises(converter.BenchError, match="core"):
+        converter.values_of("staircase", log)
+    assert converter.values_of("staircase", "lsb_mv = 7.5\n")["lsb_mv"] == 7.5
+
+
+def test_no_bench_includes_the_core_schematic():
+    benches = [path for path in (ROOT / "benches").rglob("*") if path.suffix in (".sp", ".inc", ".py")]
+    assert benches
+    for path in benches:
+        assert "cells/core.spice" not in path.read_text(), path
+
+
+def test_wide_mode_follows_the_harness():
+    body = converter.stored_body("/root", 17, 10, [], 5, cal=False, levels=16, level_step=converter.WIDE_STEP_MV)
+    wide = converter.in_wide_mode(body)
+    assert '"+level_step=10.0"' in wide
+    assert wide.index(".include benches/harness.inc") < wide.index(".param wide_mode=1")
+    with pytest.raises(converter.BenchError):
+        converter.in_wide_mode(".include cells/necstep.spice\n")
+
+
+def test_full_scale_run_is_wide_at_80_mv():
+    body = converter.full_scale_body(17, 10)
+    assert ".param trim_code=17 lsb_code=10" in body and "vlevel level 0 0.0800" in body
+    assert body.count("rise=3") == 3 and body.rstrip().endswith(".param wide_mode=1")
+
+
+FULL_SCALE = "root_stop_s = 3.2e-08\ncore_stop_s = 3.18e-08\ntimeout_s = 3.25e-08\n"
+
+
+def test_timeout_margin_after_the_stop():
+    margins = converter.timeout_margins(converter.figures.read_values(FULL_SCALE))
+    assert margins["timeout_margin_ps"] == pytest.approx(500.0)
+    assert margins["core_stop_margin_ps"] == pytest.approx(700.0)
+
+
+def test_timeout_before_the_stop_is_negative():
+    log = "root_stop_s = 3.25e-08\ncore_stop_s = 3.2e-08\ntimeout_s = 3.22e-08\n"
+    margins = converter.timeout_margins(converter.figures.read_values(log))
+    assert margins["timeout_margin_ps"] == pytest.approx(-300.0)
+    assert margins["core_stop_margin_ps"] == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("log", [
+    "root_stop_s = 3.2e-08\ntimeout_s = 3.25e-08\n",
+    "root_stop_s = 2.2e-08\ncore_stop_s = 2.18e-08\ntimeout_s = 3.25e-08\n",
+    "root_stop_s = 3.2e-08\ncore_stop_s = 3.18e-08\ntimeout_s = 3.6e-08\n",
+])
+def test_timeout_margin_of_a_missing_or_foreign_edge_fails(log):
+    with pytest.raises(converter.BenchError):
+        converter.timeout_margins(converter.figures.read_values(log))
+
+
+def test_stretch_figures_and_margin():
+    result = converter.stretch(FakeContext(CODES + "first_mv = -70.5\nlast_mv = 69.5\n" + FULL_SCALE))
+    assert result["missing_codes"] == 0 and result["nonmonotonic"] == 0
+    assert result["lsb_mv"] == pytest.approx(10.0)
+    assert result["timeout_margin_ps"] == pytest.approx(500.0)
+
+
+def test_stretch_without_a_timeout_keeps_its_codes(capsys):
+    result = converter.stretch(FakeContext(CODES.replace("code15 = 15", "code15 = 14") + "first_mv = -70.0\n"))
+    assert result["missing_codes"] == 1 and "lsb_mv" not in result and "timeout_margin_ps" not in result
+    assert "timeout_margin_ps is not measured" in capsys.readouterr().err

@@ -288,3 +288,9 @@ Fix: none in this release. `model_agreement` stays in `signoff/pending`.
 Without shared procedure runs, a sign-off of commit ab1fa40 in a clean clone ran each trim run at tt for 1,131 to 1,137 CPU seconds (about 19 minutes each, against 614 to 688 s in the sign-off of 5619bcf on the same machine), and the staircase runs for about 23 minutes. At that rate the 40 trim runs alone needed some 45,000 CPU seconds, and the whole `.ci/run` would have passed CI's 120 minutes, so the run was stopped after 34 minutes.
 
 Fix: the trim bench and the model's agreement bench run from `benches/sweeps.toml` (`make trim`, `make agreement`), outside the sign-off, and their rows stay in `signoff/pending`. The sign-off of b448f1c then took 42 minutes. A TDC with fewer devices is needed to bring them back.
+
+## Capture margin at ss_cold moved between two sign-offs
+
+`capture` at ss_cold gave a setup margin of -0.737 ns in the sign-off of b448f1c and +1.203 ns in that of ec482c0, on the same circuits (the deck only took its static codes from `benches/static_codes.inc` in between). The earlier run counted 54 flop decisions and the later 53: the flop nearest its threshold at -48.75 mV (q7) decided 0.73 ns after the falling edge in one run and not within the window in the other, so the figure rests on one flop that is close to metastable, and a small numerical difference moves it.
+
+Fix: none in this release. `flow/necstep_logic.sdc` keeps the worse figure, and the margins stay project stretch rows.
