@@ -3,10 +3,10 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/necstep_logic.sv rtl/therm_decode.sv rtl/trim_search.sv
 LOGIC := build/logic
 
-.PHONY: all test staircase transfer trim agreement signoff crossed clean
+.PHONY: all test staircase transfer trim agreement signoff crossed layout layout-plot clean
 
 all: $(LOGIC)/necstep.vvp $(LOGIC)/logic_model.inc $(LOGIC)/necstep_logic.spice build/tester/tester_cosim.vvp \
-	build/bias/bias_loops.spice
+	build/bias/bias_loops.spice build/gds/core.gds
 
 $(LOGIC)/necstep.vvp: rtl/necstep_cosim.sv $(RTL)
 	mkdir -p $(LOGIC)
@@ -55,6 +55,16 @@ signoff: all
 # block benches at the crossings outside the locked corners, recorded in the README
 crossed: all
 	python3 benches/crossed.py build/crossed tracking_bias stability startup ta
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py cells/core.spice cells/delay_pair.spice cells/time_amp.spice
+	$(KLAYOUT) -r layout/core.py
+
+layout-plot: build/gds/core.gds
+	$(KLAYOUT) -r layout/plot.py
 
 clean:
 	rm -rf build
