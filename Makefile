@@ -3,7 +3,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/necstep_logic.sv rtl/therm_decode.sv rtl/trim_search.sv
 LOGIC := build/logic
 
-.PHONY: all test staircase transfer trim agreement signoff crossed layout layout-plot clean
+.PHONY: all test staircase stretch transfer trim agreement signoff crossed layout layout-plot clean
 
 all: $(LOGIC)/necstep.vvp $(LOGIC)/logic_model.inc $(LOGIC)/necstep_logic.spice build/tester/tester_cosim.vvp \
 	build/bias/bias_loops.spice build/gds/core.gds
@@ -45,12 +45,17 @@ transfer: all
 trim: all
 	signoff sim benches/sweeps.toml trim --out build/trim
 
+# the wide mode's procedure and staircase at tt, outside the sign-off, recorded in the README
+stretch: all
+	signoff sim benches/sweeps.toml stretch --corner tt --out build/stretch
+
 # the model's transitions against the transistors at every corner, outside the sign-off, recorded in the README
 agreement: all
 	signoff sim benches/sweeps.toml model --out build/agreement
 
 signoff: all
 	signoff run signoff/necstep.toml
+	signoff run signoff/necstep_core.toml
 
 # block benches at the crossings outside the locked corners, recorded in the README
 crossed: all

@@ -10,6 +10,7 @@ model/necstep_model.sv reads the parameter file.
 import array
 import math
 import os
+import re
 import resource
 import sys
 
@@ -623,12 +624,16 @@ def read_parameters(path):
     return values
 
 
-def noise_body(root):
-    """benches/noise.sp without its title line, for a run through the corner's header."""
+def noise_body(root, netlist_text):
+    """benches/noise.sp without its title line, for a run through the corner's header. An extracted
+    core is one flat subcircuit whose inner nodes keep their schematic paths with underscores
+    (xcore.xlines.mp is xcore.xlines_mp), as signoff renames them in its own decks."""
     with open(os.path.join(root, "benches", "noise.sp")) as handle:
         lines = handle.read().splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join(body)
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    if re.search(r"(?im)^\.subckt\s+core\b", netlist_text) and not re.search(r"(?im)^\.subckt\s+time_amp\b", netlist_text):
+        body = re.sub(r"(?i)(?<![\w.])(xcore\.)((?:x\w+\.)+)", lambda match: match[1] + match[2].replace(".", "_"), body)
+    return body
 
 
 def block_runs(context, schedule=SCHEDULE):
@@ -638,8 +643,10 @@ def block_runs(context, schedule=SCHEDULE):
     vectors = read_raw(os.path.join(context.folder, "blocks.raw"))
     vdd = float(converter.re.search(r"(?im)^\.param\s+vdd\s*=\s*(\S+)", context.header).group(1))
     results = measure(vectors, schedule, vdd)
-    noise = converter.run(context.folder, "noise", converter.deck("necstep noise", context.header,
-                                                                   context.netlist, noise_body(context.root)))
+    with open(context.netlist) as handle:
+        netlist_text = handle.read()
+    noise = converter.run(context.folder, "noise", converter.deck("necstep noise", context.header, context.netlist,
+                                                                   noise_body(context.root, netlist_text)))
     return results, figures.need(noise, "input_uv_rms")
 
 

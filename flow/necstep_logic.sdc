@@ -1,10 +1,10 @@
 current_design necstep_logic
 
-# least margins of benches/capture.sp over the five corners, from one signoff sim run of the
-# capture bench at each corner on the schematic (trim code 16, LSB code 8). Setup is from ss_cold,
-# where q7 decided 0.74 ns after the falling edge at -48.75 mV, and hold is from ff_cold.
-set setup_margin -0.737
-set hold_margin 0.349
+# least margins of benches/capture.sp over the five corners, from the capture runs of the sign-off
+# of 186828b on the extracted core (trim code 16, LSB code 8). Setup is from ss_hot and hold
+# from ff_cold.
+set setup_margin -0.904
+set hold_margin 0.354
 
 set period 10.0
 create_clock -name clk -period $period -waveform [list 0 [expr $period / 2]] [get_ports clk]

@@ -407,3 +407,16 @@ def test_searches_centre_on_the_model():
     assert [search.threshold for search in searches] == [3, 9]
     assert searches[0].low == pytest.approx(-42.6) and searches[0].high == pytest.approx(-30.6)
     assert all(search.trim == 16 and search.lsb == 8 for search in searches)
+
+
+def test_noise_body_names_inner_nodes_of_an_extracted_core():
+    flat = ".subckt core vdd vss inp\nX1 a b vss sg13_lv_nmos w=1u l=1u\n.ends\n"
+    body = model_blocks.noise_body(str(ROOT), flat)
+    assert "vhold_p xcore.xlines_mp 0" in body and "vhold_x xcore.xamp_xl1_x 0" in body
+    assert "va xcore.a 0" in body and "xcore.xlines.mp" not in body
+
+
+def test_noise_body_keeps_the_schematic_paths():
+    schematic = ".subckt core vdd vss inp\n.ends\n.subckt time_amp a b\n.ends\n"
+    body = model_blocks.noise_body(str(ROOT), schematic)
+    assert "vhold_p xcore.xlines.mp 0" in body and "vhold_x xcore.xamp.xl1.x 0" in body

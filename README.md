@@ -41,6 +41,12 @@ The `trim` bench (`make trim`, outside the sign-off for its time) runs this proc
 
 Every run of `staircase` and `trim` runs its own procedure, and no bench reads another's results.
 
+## Wide mode
+
+The static input `wide` switches a second rppd leg (55 um, with a 0.5 um by 0.13 um switch) across the lowest of the four segments of the resistor that sets I_R. I_R rises by a factor of 1.193 at tt and 27 C (1.18 to 1.22 over the corners and temperatures), and every finger of the I_R output mirror scales with it, so the LSB trim keeps its steps. The chain's LSB follows I_R to about the 1.7th power, not in proportion as the plan's factor of 4/3 assumes, so this factor was found by simulation: with the codes that the procedure finds in the normal mode, the LSB becomes 10.0 mV over ±80 mV at tt. The timeout does not move, because `clkgen` runs it from the clock on I_M; at +80 mV in the wide mode it comes 1.65 ns after the stop at the root of the TDC's clock tree.
+
+The `stretch` bench runs the procedure in the normal mode, then converts 16 levels 10 mV apart in the wide mode and bisects the outer transitions around ±70 mV, and last holds +80 mV to time the stop against the timeout. Its rows are stretch rows at tt and gate nothing. The model has no `wide` input.
+
 ## Model
 
 `model/necstep_model.sv` is a real-number SystemVerilog model of the analog channel, from the inputs to the thermometer and the over-range flags. `model/necstep_channel.sv` puts the real `necstep_logic` behind it, with the macro's logic pins, for the chip's own simulations. Both run in Icarus Verilog (`iverilog -g2012`) and in Verilator (`verilator --binary`). On each rising edge of `clk` the model converts `vin` (or `vcal` with `cal` high), in volts:
@@ -83,6 +89,16 @@ The reset test (`benches/logic_reset_tb.sv`) drives every input unknown or toggl
 `flow/run_flow.py` runs the kit's stock OpenROAD flow (`make -f $FLOW_HOME/Makefile`, platform ihp-sg13g2, `flow/config.mk`) to the routed and filled layout, repairing at the slow and the fast library, and then times the result in OpenSTA with each library alone and a derate of 0.95 early and 1.05 late. `flow/necstep_logic.sdc` gives the thermometer and flag inputs the capture margins of `benches/capture.sp`: an input delay of 5 ns minus the least setup margin against the rising edge, and the least hold margin against the falling edge. The other inputs and the outputs belong to the chip's registers and get ordinary delays.
 
 The `capture` deck converts mid-scale, both full scales, codes 1 and 14 and both over-range sides at stored codes, and measures at the logic's pins the time from the last flop output or flag settling to the falling edge (setup) and from the falling edge to the first output cleared (hold).
+
+## Layout of the core
+
+The delay pair and the time amplifier are drawn as one leaf, `core`, by `layout/core.py` (`make layout`, which writes `build/gds/core.gds`). The script reads the sizes and nets of `cells/core.spice`, `cells/delay_pair.spice` and `cells/time_amp.spice`, places one PCell of the kit's `SG13_dev` library for each device, and draws the wires. Each PMOS sits over its NMOS partner, and each detector chain, latch core and t_off path is drawn as one cluster beside the latch it feeds. The right half of every row is the mirror image of the left about one axis, so line N, latch 2 and its t_off path see the same wires as line P, latch 1 and theirs. The tail units and the input pair are split and placed ABBA|BAAB, which is both mirrored and common-centroid. The trim load of line P and its fixed copy on line N form one array (xtr4 to xtr0, then xtc0 to xtc4) with a shorted dummy at each end. Every port is a pin on Metal3 in the top cell, and the lines' outputs `a` and `b`, which `ta` probes, are labelled there too.
+
+The drawn core has no estimated wire load in its schematic, since LVS refuses ideal elements. Schematic runs take them from `cells/core_wired.spice` (`-D core_schematic=cells/core_wired.spice` with `--schematic`), which defines the same core with 5 fF on `a` and `b` and 1 fF on each t_off node. `core` is the listed leaf of `signoff/necstep.toml` with its layout, so every converter row runs on its extraction (capacitance only), and no bench includes `cells/core.spice` itself. A command bench whose ngspice log reports a redefined subcircuit fails.
+
+`signoff/necstep_core.toml` judges the core alone: DRC, LVS and the `ta_core` bench, which drives the core with its bias, clock generator and the TDC as its load over input pairs of ±8.3 to ±66.7 mV and prints the largest deviation of the chord gains within ±25 ps from 8.
+
+![The drawn core](doc/core_layout.png)
 
 ## Results
 
@@ -177,13 +193,15 @@ Nothing in the bias failed at a crossing: every step of the LSB trim stays monot
 
 ## Getting started
 
-The project needs the tools of this machine's `chip` image: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, OpenROAD and OpenSTA with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Python 3 with pytest and matplotlib (for the datasheet's plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and `signoff/pending` lists every row that is not met yet.
+The project needs the tools of this machine's `chip` image: ngspice 45 with the kit's OSDI models, Icarus Verilog 13, Verilator 5, Yosys with `read_slang`, OpenROAD and OpenSTA with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic and Netgen (which `signoff` runs for LVS and extraction), Python 3 with pytest and matplotlib (for the datasheet's plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff` is the project's sign-off: only a run whose last line is SIGNOFF PASS is signed off, and `signoff/pending` lists every row that is not met yet.
 
 | Command | What it does |
 |---|---|
 | `make staircase` | builds the logic and the tester, and runs the procedure and the 16-level staircase at tt (the main job) |
 | `make test` | builds everything and runs the project's own tests (the command that `.ci/run` calls) |
-| `make signoff` | runs `signoff run signoff/necstep.toml` whole |
+| `make layout` | draws the core into `build/gds/core.gds` (also part of `make all`) |
+| `make layout-plot` | writes `doc/core_layout.png` from the drawn core |
+| `make signoff` | runs `signoff run` whole on `signoff/necstep.toml` and `signoff/necstep_core.toml` |
 | `make transfer` | bisects the outer transitions trimmed and at LSB code 8 at every corner, outside CI, into `build/transfer/` |
 | `make trim` | runs the trim bench on its 8 mismatch samples at every corner, outside CI, into `build/trim/` |
 | `make agreement` | runs the model against the transistors at every corner, outside CI, into `build/agreement/` |
@@ -199,8 +217,9 @@ The project needs the tools of this machine's `chip` image: ngspice 45 with the 
 | `cells/` | one subcircuit a block, and the top `necstep.spice` |
 | `rtl/` | `necstep_logic.sv` and its parts, and the `d_cosim` wrapper |
 | `model/` | the real-number model, the model with the logic behind it, and the tt parameter set |
-| `benches/` | ngspice decks, the command benches (`converter.py`, `model.py`, `linearity.py`, `logic.py`), the model's block runs, the figure scripts, and the tester in `benches/tester/` |
+| `benches/` | ngspice decks, the command benches (`converter.py` with `staircase`, `stretch`, `transfer` and `trim`, `model.py`, `linearity.py`, `logic.py`), the model's block runs, the figure scripts, and the tester in `benches/tester/` |
 | `flow/` | the synthesis script for the power bench, the converter to a SPICE netlist in the kit's pin order, and the OpenROAD flow with its constraints |
-| `signoff/` | `necstep.toml`, the copied limits and `pending` |
+| `layout/` | the core's layout script and the script of its picture |
+| `signoff/` | `necstep.toml` (the converter) and `necstep_core.toml` (the drawn core alone), the copied limits and `pending` |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and its script and plots, `design_review.rst` and `failures.md` |

@@ -14,12 +14,12 @@ Every figure in this datasheet comes from simulation, in ngspice with the kit's 
  vcal_p, vcal_n ─┘    │           │  t4..t0    │ ovp, ovn              ├─ necstep_logic ── code[3:0]
                      cal          │            └───────────────────────┘       │
  clk ── clkgen (start edge, reset phase, timeout) ── core, tdc                  └── trim[4:0] ── t4..t0
- en, l3..l0 ── bias (I_R with the LSB trim, I_M, I_G) ── every analog block
+ en, wide, l3..l0 ── bias (I_R with the LSB trim, I_M, I_G) ── every analog block
 ```
 
 | Block | Function |
 |---|---|
-| `bias` | Three currents on rppd resistors, each with its own start-up path: I_R for the delay lines (4-bit LSB trim on pins `l3` to `l0`), I_M for the offset delay, the TDC and the timeout, and a constant-gm current I_G for the latches. `en` low turns all of them off. |
+| `bias` | Three currents on rppd resistors, each with its own start-up path: I_R for the delay lines (4-bit LSB trim on pins `l3` to `l0`, raised by 1.19 with `wide` high), I_M for the offset delay, the TDC and the timeout, and a constant-gm current I_G for the latches. `en` low turns all of them off. |
 | `cal_mux` | Transmission gates that pass `vin_p`/`vin_n`, or with `cal` high `vcal_p`/`vcal_n`, to the delay pair. |
 | `delay_pair` | Signal line P and reference line N, starved by a resistor-degenerated input pair. Line P carries the 5-bit offset trim load and line N a fixed copy of it at code 16. |
 | `time_amp` | Two SR latches with the built-in offset delay, and the over-range flags `ovp` and `ovn`. |
@@ -27,7 +27,7 @@ Every figure in this datasheet comes from simulation, in ngspice with the kit's 
 | `clkgen` | Clock buffer, start edge, reset phase and the timeout that clocks the flip-flops when the amplifier gives no stop edge. |
 | `necstep_logic` | Thermometer and flag registers, bubble suppression by a vote of three neighbours, over-range forcing to 15 or 0, the output register and the offset search `trim_search`. |
 
-The delay pair and the time amplifier form the `core`, which is laid out as one common-centroid leaf. The analog top is `cells/necstep.spice` and the logic is `rtl/necstep_logic.sv`.
+The delay pair and the time amplifier form the `core`, which is drawn as one leaf with common-centroid lines and mirrored latches (`layout/core.py`). Every figure of a converter row comes from the core's extracted layout (capacitance only) with the other blocks as schematics. The analog top is `cells/necstep.spice` and the logic is `rtl/necstep_logic.sv`.
 
 ## Pins
 
@@ -40,6 +40,7 @@ The delay pair and the time amplifier form the `core`, which is laid out as one 
 | `en` | input | Enables the bias when high |
 | `rst_n` | input | Asynchronous reset of the logic, active low |
 | `cal` | input | Selects `vcal_p`/`vcal_n` when high, static during conversion |
+| `wide` | input | Wide mode when high: a 10 mV LSB over ±80 mV with the same trim codes, static |
 | `l3` to `l0` (`lsb_trim[3:0]`) | input | LSB trim code, static, from the chip's trim register. A higher code gives a larger LSB. |
 | `trim_start` | input | Starts the offset search. It is taken on a falling edge of `clk` at which it is high after being low. |
 | `trim_load` | input | Loads `trim_value[4:0]` into the offset trim on a falling edge of `clk` |
@@ -56,7 +57,6 @@ Inside the macro the logic and the analog top are connected as follows.
 | `ovp`, `ovn` | `over_pos`, `over_neg` | Over-range flags of the time amplifier |
 | `t4` to `t0` | `trim[4]` to `trim[0]` | Offset trim code, line P's switched load |
 
-The wide mode (a static input `wide`, for a 10 mV LSB over ±80 mV) was not part of the design that the CI sign-off of ec482c0 ran, so this datasheet lists no pin and gives no figure for it.
 
 ## Operating conditions
 

@@ -294,3 +294,15 @@ Fix: the trim bench and the model's agreement bench run from `benches/sweeps.tom
 `capture` at ss_cold gave a setup margin of -0.737 ns in the sign-off of b448f1c and +1.203 ns in that of ec482c0, on the same circuits (the deck only took its static codes from `benches/static_codes.inc` in between). The earlier run counted 54 flop decisions and the later 53: the flop nearest its threshold at -48.75 mV (q7) decided 0.73 ns after the falling edge in one run and not within the window in the other, so the figure rests on one flop that is close to metastable, and a small numerical difference moves it.
 
 Fix: none in this release. `flow/necstep_logic.sdc` keeps the worse figure, and the margins stay project stretch rows.
+
+## First drawn core wired too heavily
+
+The first `layout/core.py` placed the core's devices in eight rows in schematic order and took every terminal on Metal2 to a Metal3 track in a channel, with a Metal4 spine for each net that spans channels. It passed DRC and LVS, but its extraction put 10 to 52 fF on nearly every internal net (`a` 41 fF, the latch nodes 28 to 32 fF, the detector nodes 18 to 28 fF, the t_off nodes 10 to 18 fF) against the 5 fF and 1 fF that the schematic estimated. On `ta_core` at tt the detectors, whose sinks carry well under a microamp, could not discharge their wiring within the 5 ns reset, so `start` and `stop` stayed high after the first conversion and no skew was measured. With the detectors mended, the t_off node's wiring lengthened T_off and the chord gain fell to 2.8 to 3.5 (offa at 5.6 fF gave 3.3, at 3.4 fF 4.4), while without any wiring capacitance the same extracted devices gave 13 to 14.
+
+Fix: the script now stacks each PMOS over its NMOS partner, draws each detector chain, latch core and t_off path as one cluster next to the latch it feeds, and places the right half of each row as the mirror image of the left. The detector nodes came to 3.9 to 4.3 fF, the t_off nodes to 4.1 fF and `ad`/`bd` to 5.1 fF, and `ta_core` gives chord gains of 7.57 to 7.66 at tt on the extracted core (5.4 % from 8). The latch nodes still carry 15.9 fF and `a`/`b` 21 to 23 fF, because each latch takes its inputs from both t_off paths and one group of nets has to cross the axis.
+
+## Drawn halves that were not mirror images
+
+A version of the drawn core that placed line N's and latch 2's devices in the same order as line P's and latch 1's, rather than as their mirror image, gave the two halves different wires, and `ta_core` measured an input skew offset of -12.8 ps at zero input, which squashed the measured chord gains.
+
+Fix: every row's right half is placed by reflecting its left half about the common axis, and mirrored nets take the same or adjacent lanes.
