@@ -257,15 +257,22 @@ of the sign-off run are in ``README.md``.
      - high
      - Wire loads in a wrapper for schematic runs only, and ``a`` and ``b`` labelled in the
        core's top cell.
-     - ``signoff extract`` of the core (not built yet)
-     - Not built yet; the drawn core follows (``core_layout`` in ``signoff/pending``).
+     - ``signoff run signoff/necstep_core.toml`` (DRC, LVS, extraction); the layout fault's run
+     - Done. ``cells/core.spice`` carries no load, ``cells/core_wired.spice`` holds the
+       estimates for schematic runs, and the drawn core passes DRC with no marker and LVS with
+       127 devices and 21 ports matched. ``ta`` and ``ta_core`` probe ``a`` and ``b`` on the
+       extracted core. The extraction put 21 to 23 fF on ``a`` and ``b`` and 16 fF on each latch
+       node, against the 5 fF and no load of the estimates (``doc/failures.md``).
    * - R28
      - The converter rows could keep simulating the schematic core beside an extracted one.
      - high
      - No bench includes the core's schematic, ``core`` in every ``cell`` list once drawn, and a
        run that redefines a subcircuit fails.
-     - the converter benches on the extracted core (not built yet)
-     - Not built yet; it comes with the drawn core.
+     - the converter benches on the extracted core
+     - Done. ``core`` is the listed leaf with its layout in ``signoff/necstep.toml`` and
+       ``benches/sweeps.toml``, a test fails if any bench names ``cells/core.spice``, and
+       ``benches/converter.py`` fails a run whose log reports a redefined subcircuit. Every
+       converter row of the sign-off of 186828b ran on the extracted core.
    * - R29
      - ``ta`` never applied ±25 ps at the slow corners, so ``ta_gain_max`` was shown at ss_hot
        over ±17 ps only.

@@ -306,3 +306,9 @@ Fix: the script now stacks each PMOS over its NMOS partner, draws each detector 
 A version of the drawn core that placed line N's and latch 2's devices in the same order as line P's and latch 1's, rather than as their mirror image, gave the two halves different wires, and `ta_core` measured an input skew offset of -12.8 ps at zero input, which squashed the measured chord gains.
 
 Fix: every row's right half is placed by reflecting its left half about the common axis, and mirrored nets take the same or adjacent lanes.
+
+## Latch capacitor fault drawn open
+
+A planted circuit fault first entered both latch capacitors at 3.65 um a side. `layout/core.py` drew the smaller MIM plates, but its top-plate stack stayed where a 5.15 um plate has its top, so the four capacitors' top plates were left unconnected, and `ta_core` stopped at its operating point (a crash, which a fault run does not count as a catch).
+
+Fix: the planted circuit fault halves the t_off current source in its place (`tests/faults/circuit_toff_source.patch`), which the script draws like any transistor; `ta_core` at tt then gives chord gains of 2.64 to 2.67 (67 % from 8). The script still draws the MIM top-plate connection for one plate size only.
