@@ -65,8 +65,11 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/gds/core.gds
 
+# The kit's PCell library writes a preprocessed module under one fixed name in the temporary
+# folder and removes it after use, so each build takes a folder of its own.
 build/gds/core.gds: layout/core.py cells/core.spice cells/delay_pair.spice cells/time_amp.spice
-	$(KLAYOUT) -r layout/core.py
+	mkdir -p build/gds/tmp
+	TMPDIR=$(CURDIR)/build/gds/tmp $(KLAYOUT) -r layout/core.py
 
 layout-plot: build/gds/core.gds
 	$(KLAYOUT) -r layout/plot.py
