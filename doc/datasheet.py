@@ -79,8 +79,9 @@ TABLES = [
 ]
 
 LEGEND = ("In the Source column, schematic means that at least one analog block was simulated from "
-          "its SPICE netlist with estimated wire loads, extracted means that every block came from its "
-          "extracted layout, and configured means that the run holds no analog block (the logic's RTL "
+          "its SPICE netlist with estimated wire loads (the drawn core runs from its extraction in every "
+          "bench that holds it, beside the other blocks' netlists), extracted means that every block "
+          "came from its extracted layout, and configured means that the run holds no analog block (the logic's RTL "
           "around the model, or its routed netlist). A model row gives the real-number model, whose "
           "parameters come from block runs on the netlist named. A row with samples gives the least "
           "and the greatest sample. A figure that the values do not hold reads not run, and a corner "

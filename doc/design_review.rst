@@ -9,8 +9,8 @@ revised plan, and from reading the first cut's bias against the specification's 
 R30 come from a rerun of the sign-off in a clean clone after the corner work and from a reviewer
 who read the specification, the plan and the project for faults in the next steps. Each row
 gives the failing case, its severity, the fix or the reason for none, the bench or run that
-covers it and its result on the schematic today. Results name the run that made them; figures
-of the sign-off run are in ``README.md``.
+covers it and its result today, on the schematic or on the extracted core. Results name the run
+that made them; figures of the sign-off run are in ``README.md`` and ``doc/datasheet.md``.
 
 .. list-table::
    :header-rows: 1
@@ -248,9 +248,11 @@ of the sign-off run are in ``README.md``.
      - Solver settings checked per bench, one ``staircase`` run for the staircase and LSB rows,
        fewer conversions, fewer TDC devices if still short.
      - CI's time per bench in ``README.md``
-     - Open (``sign_off_budget``). No looser setting passed its check against reltol=1e-5
-       (``doc/failures.md``), a conversion's cost goes with its device count, and the TDC was not
-       changed. The model bench runs outside the sign-off (``make agreement``).
+     - Open. No looser setting passed its check against reltol=1e-5 (``doc/failures.md``), a
+       conversion's cost goes with its device count, and the TDC was not changed. The trim,
+       agreement and stretch benches run outside the sign-off (``make trim``, ``make agreement``,
+       ``make stretch``). The sign-off's runs take about 16,000 CPU s with the drawn core's
+       configuration, and the ``.ci/run`` of 2f38d68 took 45 minutes on eight cores.
    * - R27
      - The core's schematic holds ideal wire loads that LVS refuses, and ``ta`` probes nets
        inside the core.

@@ -45,7 +45,7 @@ Every run of `staircase` and `trim` runs its own procedure, and no bench reads a
 
 The static input `wide` switches a second rppd leg (55 um, with a 0.5 um by 0.13 um switch) across the lowest of the four segments of the resistor that sets I_R. I_R rises by a factor of 1.193 at tt and 27 C (1.18 to 1.22 over the corners and temperatures), and every finger of the I_R output mirror scales with it, so the LSB trim keeps its steps. The chain's LSB follows I_R to about the 1.7th power, not in proportion as the plan's factor of 4/3 assumes, so this factor was found by simulation: with the codes that the procedure finds in the normal mode, the LSB becomes 10.0 mV over ±80 mV at tt. The timeout does not move, because `clkgen` runs it from the clock on I_M; at +80 mV in the wide mode it comes 1.65 ns after the stop at the root of the TDC's clock tree.
 
-The `stretch` bench runs the procedure in the normal mode, then converts 16 levels 10 mV apart in the wide mode and bisects the outer transitions around ±70 mV, and last holds +80 mV to time the stop against the timeout. Its rows are stretch rows at tt and gate nothing. The model has no `wide` input.
+The `stretch` bench runs the procedure in the normal mode, then converts 16 levels 10 mV apart in the wide mode and bisects the outer transitions around ±70 mV, and last holds +80 mV to time the stop against the timeout. Its rows are stretch rows at tt and gate nothing, and it runs outside the sign-off (`make stretch`, about 26 CPU minutes), because its rows come last in the sign-off's order and it would end CI past its hour. On the schematic at tt (`signoff sim` with the wired core, while the mode was built) it found no missing code and no step where the code falls, an LSB of 10.0 mV (first and last transitions at -69.5 and +70.5 mV) and a timeout margin of 1.65 ns. On the extracted core, in the sign-off of 186828b that still ran it, it again found no missing code and no fall. The model has no `wide` input.
 
 ## Model
 
@@ -102,35 +102,51 @@ The drawn core has no estimated wire load in its schematic, since LVS refuses id
 
 ## Results
 
-Every figure below comes from the schematic, with estimated wire loads and junction areas, simulated in ngspice with the kit's models, or from the real-number model where a line says so. No layout has been drawn or extracted yet. Unless a line says otherwise, the figures come from the `signoff run signoff/necstep.toml` of one `.ci/run` in a clean clone of commit b448f1c, on this machine with eight cores. The later commits change only `signoff/pending`, this file and `doc/`.
+The converter rows below were simulated in ngspice with the kit's models on the drawn core's extraction (capacitance only, `signoff/necstep.toml` with `core` as its listed leaf) and the other analog blocks' schematics, with estimated wire loads and junction areas, or on the real-number model where a line says so. Unless a line says otherwise, the figures come from the `signoff run` of both configurations in one `.ci/run` in a clean clone of commit 2f38d68, on this machine with eight cores.
 
 The converter in this release is the first cut's chain with the rebuilt bias: the delay pair's tails and floors take I_R, the TDC and the timeout run on I_M, and the latches on I_G. The TDC's flip-flops are strongarm sense amplifiers with a small inverter on each output and no latch behind them, so the logic registers their thermometer on the falling edge of `clk`, together with the over-range flags, before the reset phase clears them. Every conversion bench first runs the tester procedure at 27 C and 1.2 V on the corner's process, then converts at the corner with the two codes found.
+
+### Schematic and extraction at tt
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| K at LSB code 8 (ps/mV), `ta` | 0.830 | 0.930 |
+| amplifier chord gain within ±25 ps, least / greatest, `ta` | 8.33 / 8.38 | 7.50 / 7.59 |
+| amplifier alone, chord gains / largest deviation from 8, `ta_core` | 8.33 to 8.36 / 4.5 % | 7.57 to 7.66 / 5.4 % |
+| codes found by the procedure, offset / LSB, `staircase` | 17 / 10 | 17 / 11 |
+| staircase codes wrong, missing, largest error (LSB), `staircase` | 0, 0, 0 | 0, 0, 0 |
+| LSB by end-point fit, trimmed (mV), `staircase` | 7.45 | 7.45 |
+| first / last transition (mV), `staircase` | -52.13 / +52.13 | -52.13 / +52.13 |
+| offset, mid-point of the first and last transitions (mV), `staircase` | 0.0 | 0.0 |
+
+The schematic column comes from `signoff sim --schematic -D core_schematic=cells/core_wired.spice` at tt: `ta` and `ta_core` on commit 186828b, and `staircase` on the working tree that became commit bb264a7 (the same circuits). The extracted column is the sign-off of 2f38d68. The extraction puts 21 to 23 fF of wiring on the lines' outputs against the 5 fF estimated, which raises K by 12 %, and loads the t_off nodes, which lowers the amplifier's gain by 9 %. Their product, and so the LSB at a given trim, moves by only 2 %, and the procedure takes LSB code 11 in place of 10 and lands on the same transitions.
+
+### Every corner, extracted core
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | V_R (mV), bias alone | 328.3 | 329.0 | 407.0 | 231.2 | 317.3 | `tracking_bias` (1) |
 | I_R at LSB codes 0 / 8 / 15 (uA a unit), bias alone | 8.82 / 10.03 / 11.08 | 7.96 / 9.03 / 9.96 | 9.72 / 11.08 / 12.27 | 7.20 / 8.15 / 8.98 | 9.47 / 10.81 / 11.97 | `tracking_bias` (1) |
-| I_M / I_G (uA a unit), bias alone | 10.00 / 10.08 | 8.07 / 9.91 | 8.24 / 6.31 | 11.99 / 15.52 | 12.34 / 10.46 | `tracking_bias` (1) |
-| codes found, offset / LSB | 17 / 10 | 17 / 6 | 17 / 6 | 17 / 13 | 17 / 13 | `staircase` |
-| staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 8, 4 | 14, 12, 6 | 9, 2, 1 | 0, 0, 0 | `staircase` |
+| codes found, offset / LSB | 17 / 11 | 17 / 9 | 17 / 9 | 17 / 13 | 17 / 13 | `staircase` |
+| staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 6, 3 | 14, 8, 4 | 8, 2, 1 | 0, 0, 0 | `staircase` |
 | staircase: steps where the code falls | 0 | 0 | 0 | 0 | 0 | `staircase` |
-| LSB by end-point fit, trimmed (mV) | 7.45 | (2) | (2) | 6.11 | 7.39 | `staircase` |
-| K at LSB code 8 (ps/mV) | 0.830 | 0.507 | 0.649 | 0.883 | 0.910 | `ta` |
-| amplifier chord gain within ±25 ps, least / greatest | 8.34 / 8.37 | 9.15 / 9.56 | 2.73 / 2.97 | 7.59 / 7.64 | 6.05 / 6.15 | `ta` |
-| amplifier chord gain at 25 ps, interpolated | 8.34 | 9.49 | 2.77 | 7.63 | 6.15 | `ta` |
+| LSB by end-point fit, trimmed (mV) | 7.45 | (2) | (2) | 6.27 | 7.13 | `staircase` |
+| K at LSB code 8 (ps/mV) | 0.930 | 0.725 | 0.884 | 0.919 | 0.966 | `ta` |
+| amplifier chord gain within ±25 ps, least / greatest | 7.50 / 7.59 | 8.54 / 8.64 | 2.41 / 3.15 | 7.18 / 7.27 | 6.02 / 6.09 | `ta` |
+| amplifier alone: largest deviation of the chord gains from 8 (%) | 5.4 | 7.9 | 69.6 | 10.3 | 24.3 | `ta_core` |
 | start-up after 1 us and 100 us ramps (us) | 0.06 | 0.48 | 0.44 | 0.16 | 0.03 | `startup` |
 | least phase margin of the bias loops (degrees) | 68.5 | 78.0 | 71.9 | 66.7 | 54.1 | `stability` |
-| over-range steps to ±0.5 V and back: wrong codes | 0 | 0 | 1 | 0 | 0 | `overrange` |
-| full-scale steps out of over-range: wrong codes | 0 | 1 | 1 | 0 | 0 | `step` |
-| input-referred noise, estimate from .noise (mV rms) | 1.54 | 2.18 | 1.82 | 1.40 | 1.24 | `noise` |
-| capture setup margin, last flop decision to the falling edge (ns) | 0.99 | -0.21 | -0.74 | 1.80 | 1.87 | `capture` |
-| capture hold margin, falling edge to the first output cleared (ns) | 0.54 | 0.85 | 1.29 | 0.38 | 0.35 | `capture` |
-| model: INL / DNL after the procedure, end-point fit (LSB) | 0.08 / 0.04 | 0.07 / 0.04 | 1.11 / 1.00 | 0.07 / 0.04 | 0.17 / 0.09 | `linearity` (model) |
-| model: codes found by the procedure at the corner, offset / LSB | 17 / 10 | 17 / 0 | 16 / 0 | 17 / 15 | 17 / 14 | `linearity` (model) |
-| model: LSB after the procedure (mV) | 7.50 | 11.91 | 22.59 | 6.36 | 7.56 | `linearity` (model) |
-| model parts in noise, single search: offset code more than one from the optimum, of 100 | 5 | 3 | 3 | 8 | 11 | `linearity` (model) |
-| model parts in noise, median of nine: the same, of 100 | 0 | 0 | 0 | 1 | 4 | `linearity` (model) |
-| model against transistors at codes 16 and 8, worst transition (LSB) | 0.10 | 0.30 | 0.8 (3) | 0.10 | 0.10 | `model` (4) |
+| over-range steps to ±0.5 V and back: wrong codes | 0 | 1 | 4 | 0 | 2 | `overrange` |
+| full-scale steps out of over-range: wrong codes | 0 | 0 | 3 | 0 | 2 | `step` |
+| input-referred noise, estimate from .noise (mV rms) | 1.79 | 2.52 | 2.11 | 1.61 | 1.41 | `noise` |
+| capture setup margin, last flop decision to the falling edge (ns) | -0.59 | -0.90 | -0.13 | 1.80 | 1.87 | `capture` |
+| capture hold margin, falling edge to the first output cleared (ns) | 0.54 | 0.85 | 1.33 | 0.38 | 0.35 | `capture` |
+| model: INL / DNL after the procedure, end-point fit (LSB) | 0.07 / 0.04 | (3) | (3) | 0.07 / 0.04 | 0.13 / 0.06 | `linearity` (model) |
+| model: codes found by the procedure at the corner, offset / LSB | 17 / 11 | (3) | (3) | 19 / 15 | 17 / 15 | `linearity` (model) |
+| model: LSB after the procedure (mV) | 7.48 | (3) | (3) | 6.55 | 7.51 | `linearity` (model) |
+| model parts in noise, single search: offset code more than one from the optimum, of 100 | 8 | (3) | (3) | 10 | 9 | `linearity` (model) |
+| model parts in noise, median of nine: the same, of 100 | 1 | (3) | (3) | 1 | 1 | `linearity` (model) |
+| model against transistors at codes 16 and 8, worst transition (LSB) | 0.10 | 0.30 | 0.8 | 0.10 | 0.10 | `model` (4) |
 | trim samples with an offset after trim, of 8 | 8 | 5 | 1 | 8 | 8 | `trim` (5) |
 | offset after trim (mV) | -1.25 to +0.75 | -7.25 to +11.75 | +13.25 | -3.75 to +6.25 | -2.75 to +0.25 | `trim` (5) |
 | samples within ±3 mV after trim | 8 | 1 | 0 | 6 | 8 | `trim` (5) |
@@ -139,40 +155,39 @@ The converter in this release is the first cut's chain with the rebuilt bias: th
 
 (1) From `signoff sim signoff/necstep.toml tracking_bias` at each corner while the bias was designed; the sign-off runs only benches that a row reads.
 (2) Not measured: at ss_hot and ss_cold the outer transitions lay outside the staircase's windows (±12 mV around ±52.5 mV), so the LSB there is more than 20 % from 7.5 mV.
-(3) 12 of the 15 transistor transitions lay more than 3 mV from the model's, outside the bisection's bracketed part of its ±6 mV window; the bench counts each such transition as 0.8 LSB.
-(4) From `signoff sim` runs of `benches/model.py` (schematic, outside CI): ss_hot and ff_cold on commit 85c4fce, whose model and bench are those of b448f1c, and tt, ss_cold and ff_hot on the working tree just before it, whose later edits added checks and a figure but changed no fitted value. `make agreement` runs it now. With ±6 mV windows in three steps the figure resolves about 0.2 LSB.
-(5) From the sign-off of commit 5619bcf, the last that ran the trim bench; the bench itself has not changed since, except that every run now simulates its own procedure. `make trim` runs it now.
+(3) No model: the fit of the block runs stopped, because one flop offset common to the fifteen flip-flops misplaced 15 of 180 decisions at ss_hot and 46 of 285 at ss_cold. On the schematic the model's INL was 0.07 LSB at ss_hot and 1.11 LSB at ss_cold (sign-off of b448f1c).
+(4) From `signoff sim` runs of `benches/model.py` on the schematic, outside CI: ss_hot and ff_cold on commit 85c4fce and tt, ss_cold and ff_hot on the working tree just before it. `make agreement` runs it now. With ±6 mV windows in three steps the figure resolves about 0.2 LSB; at ss_cold 12 of the 15 transistor transitions lay outside the bracketed part of the windows, which the bench counts as 0.8 LSB. It was not run on the extracted core.
+(5) From the sign-off of commit 5619bcf, on the schematic, the last that ran the trim bench; the bench itself has not changed since, except that every run now simulates its own procedure. `make trim` runs it now.
 
-At tt every staircase code is exact with an LSB of 7.45 mV, and at ff_cold the trimmed converter is exact too. At the ss corners the LSB search lowers the code to 6 at 27 C, and at 105 C and -40 C the LSB grows far beyond the trim's reach: K falls to 0.51 to 0.65 ps/mV while the first cut's TDC stage, a gate delay, slows by about half, and at ss_cold the first cut's amplifier gain falls to 2.8 (see `doc/failures.md`). Over ±25 ps the amplifier's greatest chord gain is 9.56 at ss_hot, inside the 9.6 of ta_gain_max. The converter draws 0.512 mW at tt and 100 MS/s with the logic at transistor level (0.385 mW macro, 0.128 mW logic).
+At tt every staircase code is exact with an LSB of 7.45 mV on the extracted core, as on the schematic, and at ff_cold the trimmed converter is exact too. At the ss corners the LSB grows beyond the trim's reach away from 27 C, and at ss_cold the first cut's amplifier gain falls below 3.2 (see `doc/failures.md`). Over ±25 ps the amplifier's greatest chord gain is 8.64 at ss_hot, inside the 9.6 of ta_gain_max. The converter draws 0.540 mW at tt and 100 MS/s with the logic at transistor level (0.409 mW macro, 0.131 mW logic).
 
-The model's INL after the procedure stays under 0.2 LSB wherever the chain's LSB lies within the trim's reach, and reaches 1.11 LSB at ss_cold, where the LSB at the codes found is 22.6 mV and the thermometer's steps are no longer alike. The linearity bench runs the procedure on the model at the corner's own temperature and supply, not at 27 C, so its codes differ from the transistors' at the hot and cold corners. In the corner's noise a single offset search left 3 to 11 of 100 made-up parts more than one code from their optimum, and the median of nine searches 0 to 4.
+The drawn core moved three figures that the schematic met. The over-range and step benches read 2 wrong codes each at ff_cold, where the schematic read none, and both rows were already open at the slow corners. The capture setup margin at tt fell from +0.99 ns to -0.59 ns, so the last flop decision now comes after the falling edge at tt as well, and `flow/necstep_logic.sdc` carries the extracted core's -0.90 ns from ss_hot. The model's fit no longer places the flops at ss_hot, where its INL was 0.07 LSB on the schematic. These are kept in `doc/failures.md`.
 
-The logic bench passed all 10 of its cases with no output bit unknown after reset. The flow routed the logic with no violation, and with the capture margins above in its constraints it times at -0.716 ns of slack at the slow library and -0.724 ns at the fast one, both on the path from the thermometer pins into their flip-flops: at ss_cold the last flop decides 0.74 ns after the falling edge that takes it. Both slack rows stay in `signoff/pending`. The planted logic fault (a wrong neighbour in the bubble vote) and the planted circuit fault (the bias pins of the last TDC stage swapped on both lines, caught by the model's INL at tt) were both caught in the sign-off.
+The logic bench passed all 10 of its cases with no output bit unknown after reset. The flow routed the logic with no violation, and with the extracted core's capture margins in its constraints it times at -0.884 ns of slack at the slow library and -0.890 ns at the fast one, on the path from the thermometer pins into their flip-flops. Both slack rows stay in `signoff/pending`. The four planted faults were caught: a wrong neighbour in the bubble vote (`logic`), the bias pins of the last TDC stage swapped on both lines (the model's INL at tt), one latch device of the drawn core given three fingers (LVS) and the t_off current source at half its width (`ta_core` at tt).
 
-The trim bench gives figures on its mismatch samples wherever the offset stays in the corner run's ±16 mV window. At tt every sample ends within -1.25 to +0.75 mV and within one code of its optimum, and at ff_cold all eight end within ±3 mV, though up to three codes from their optimum. Away from 27 C and 1.2 V the offset drifts with the LSB spread. The noise is an estimate from .noise of the delay pair and the first latch, not a transient figure, because ngspice has no periodic noise analysis and its devices are silent in transient.
-
-One wrong code stays after over-range at ss_cold, and after a full-scale step at ss_hot and ss_cold: at the ss corners the LSB is so large that the bench's levels, the code centres of a 7.5 mV LSB, sit near transitions, where what is left of the chain's memory decides the code. At ss_cold neither over-range flag fires at ±0.5 V, and the thermometer itself gives 15 and 0 there.
+The trim bench gives figures on its mismatch samples wherever the offset stays in the corner run's ±16 mV window. The noise is an estimate from .noise of the delay pair and the first latch, not a transient figure, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Simulation cost
 
-A conversion of the whole macro costs 20 to 25 CPU seconds in a sign-off on this machine today, with eight runs on eight cores, where the last release measured 12 to 16 s: the same trim run at tt took 1,131 to 1,137 CPU s in an aborted sign-off of commit ab1fa40 against 614 to 688 s in the sign-off of 5619bcf, so the cost per conversion depends on the machine. The runs use trapezoidal integration, reltol 1e-4, a 50 ps step limit, KLU and trtol at 1, which ngspice forces where the `d_cosim` logic is present and the benches without it set themselves. Each looser setting that was tried (reltol 2e-4 and 5e-4, xtrtol 2, step limits of 100, 200 and 500 ps) either moved the procedure's codes or saved under 5 %, and a conversion's time goes with its device count, about a third in the fifteen strongarms (`doc/failures.md`).
+A conversion of the whole macro costs 20 to 25 CPU seconds in a sign-off on this machine, with eight runs on eight cores, and the extracted core costs about the same as its schematic (1,326 CPU s for the staircase at tt against 1,492 s on the schematic in a run alone). The runs use trapezoidal integration, reltol 1e-4, a 50 ps step limit, KLU and trtol at 1, which ngspice forces where the `d_cosim` logic is present and the benches without it set themselves. Each looser setting that was tried (reltol 2e-4 and 5e-4, xtrtol 2, step limits of 100, 200 and 500 ps) either moved the procedure's codes or saved under 5 %, and a conversion's time goes with its device count, about a third in the fifteen strongarms (`doc/failures.md`).
 
-Without shared procedure runs the trim bench needs 40 runs of about 19 CPU minutes, some 45,000 CPU seconds, and the model's agreement about 30 CPU minutes a corner, which together would take CI past its 120 minutes. Both run outside the sign-off, from `benches/sweeps.toml` (`make trim`, `make agreement`), and their rows stay in `signoff/pending`. The `transfer` bench left the sign-off too, because `staircase` now bisects the same outer transitions after its levels. Neither `make trim` nor `make transfer` was run on this release, so the untrimmed LSB of the last release (7.10 mV at tt, 6.62 mV at ff_cold, more than 30 % off elsewhere) and its trim figures stand as they were measured there. The runs of the sign-off in the `.ci/run` of commit b448f1c took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own analysis time for the decks:
+Three benches run outside the sign-off, from `benches/sweeps.toml`: the trim bench (40 runs of about 19 CPU minutes, `make trim`), the model's agreement (about 30 CPU minutes a corner, `make agreement`) and the wide mode's `stretch` (about 26 CPU minutes, `make stretch`). The trim and agreement rows stay in `signoff/pending`, and the stretch rows, which gate nothing, are noted as not measured. The stretch bench left because the sign-off starts its runs in the order of the rows, and the stretch rows come last: in the `.ci/run` of 186828b it started 28 minutes in, ran alone for its last 15 minutes, and the spec check took 51 minutes. `transfer` stays a make target too. The runs of the `.ci/run` of commit 2f38d68 took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own time for the decks:
 
 | Bench | Runs | Conversions a run | Each (s) | Total (s) |
 |---|---|---|---|---|
-| `staircase` | 5 | procedure 31 and 2 warm-ups, then 2 warm-ups, 2 at the first level, 16 levels and two bisections of 5 steps | 1,323 to 1,403 | 6,888 |
-| `linearity` | 5 | block runs 21 without the logic, then the model in Icarus | 464 to 545 | 2,543 |
-| `ta` | 5 | 14 without the logic | 288 to 322 | 1,540 |
-| `overrange` | 5 | 10 | 194 to 239 | 1,097 |
-| `step` | 5 | 9 | 200 to 230 | 1,100 |
-| `power` | 1 | 13, logic at transistor level | 651 | 651 |
-| `capture` | 5 | 9 without the logic | 112 to 141 (wall) | 643 |
-| `flow` | 1 | OpenROAD flow and OpenSTA | 193 | 193 |
-| `startup`, `stability`, `noise`, `logic` | 16 | | 1 to 14 | 108 |
-| sum | 48 | | | 14,762 |
+| `staircase` | 5 | procedure 31 and 2 warm-ups, then 2 warm-ups, 2 at the first level, 16 levels and two bisections of 5 steps | 1,245 to 1,474 | 6,747 |
+| `linearity` | 5 | block runs 21 without the logic, then the model in Icarus | 491 to 535 (3 runs; the 2 whose fit stopped not counted) | 1,542 |
+| `ta` | 5 | 14 without the logic | 276 to 387 | 1,704 |
+| `overrange` | 5 | 10 | 196 to 251 | 1,122 |
+| `step` | 5 | 9 | 161 to 210 | 950 |
+| `power` | 1 | 13, logic at transistor level | 777 | 777 |
+| `capture` | 5 | 9 without the logic | 96 to 128 (wall) | 577 |
+| `flow` | 1 | OpenROAD flow and OpenSTA | 203 | 203 |
+| `startup`, `stability`, `noise`, `logic` | 16 | | under 15 | about 100 |
+| `ta_core` (`necstep_core.toml`) | 5 | 18 without the logic, core, bias, clock generator and TDC | 377 to 584 | 2,306 |
+| sum | 53 | | | about 16,000 |
 
-The sign-off's spec check took 1,917 s of wall time on eight cores, its two faults 545 s, and the whole `.ci/run` 42 minutes. The longest runs are the five staircases, 22 to 23 minutes each, over the 10 minutes aimed at. The sum is still over the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and `signoff/pending` carries it as `sign_off_budget`; with the trim bench and the model's agreement the sign-off would need about 69,000 CPU seconds. A cheaper TDC, with fewer devices in its flops and chains, is the lever left.
+The converter's faults (the logic bench, and `linearity` at tt under the circuit fault) and the core's (LVS, and `ta_core` at tt under the circuit fault) add about 1,000 CPU seconds, and DRC, LVS and the extraction of the core about one minute. The whole sum stays over the 12,000 CPU seconds that a 2-core machine allows within CI's limit, and over the 14,762 s of the previous release, by the core's own configuration and the extraction. The longest runs are the five staircases, 21 to 25 minutes each. A cheaper TDC, with fewer devices in its flops and chains, is the lever left.
 
 ## Crossed corners
 
@@ -189,7 +204,7 @@ The block benches were also run once, outside CI, at the crossings that the lock
 | amplifier chord gain, least / greatest | 8.30 / 8.42 | 7.24 / 7.73 | 7.94 / 8.31 | 7.70 / 7.97 | 7.97 / 8.13 | 5.86 / 6.09 | `ta` |
 | K at LSB code 8 (ps/mV) | 0.585 | 0.931 | 0.937 | 0.713 | 0.365 | 1.152 | `ta` |
 
-Nothing in the bias failed at a crossing: every step of the LSB trim stays monotonic, every loop keeps more than 45 degrees and every current settles well within 5 us. The first cut's amplifier misses the 6.4 of ta_gain_min at ff, 1.32 V, -40 C with wcs passives (5.86), as it does at ff_cold, and the case is listed in `signoff/pending`; it ran at every other crossing.
+Nothing in the bias failed at a crossing: every step of the LSB trim stays monotonic, every loop keeps more than 45 degrees and every current settles well within 5 us. The first cut's amplifier misses the 6.4 of ta_gain_min at ff, 1.32 V, -40 C with wcs passives (5.86), as it does at ff_cold, and the case is kept in `doc/failures.md`; it ran at every other crossing.
 
 ## Getting started
 

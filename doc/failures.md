@@ -312,3 +312,9 @@ Fix: every row's right half is placed by reflecting its left half about the comm
 A planted circuit fault first entered both latch capacitors at 3.65 um a side. `layout/core.py` drew the smaller MIM plates, but its top-plate stack stayed where a 5.15 um plate has its top, so the four capacitors' top plates were left unconnected, and `ta_core` stopped at its operating point (a crash, which a fault run does not count as a catch).
 
 Fix: the planted circuit fault halves the t_off current source in its place (`tests/faults/circuit_toff_source.patch`), which the script draws like any transistor; `ta_core` at tt then gives chord gains of 2.64 to 2.67 (67 % from 8). The script still draws the MIM top-plate connection for one plate size only.
+
+## Amplifier gain at the crossed corner ff, 1.32 V, -40 C
+
+At the crossing of the ff process, 1.32 V, -40 C and wcs passives (`make crossed`, schematic, before the TDC flop lost its latch) the first cut's amplifier gave chord gains of 5.86 to 6.09, under the 6.4 of ta_gain_min, as it does at ff_cold. It ran at every other crossing.
+
+Fix: none in this release. The case rests with the amplifier that the corner work replaces, and `ta_gain_min` stays in `signoff/pending` for ff_cold and ss_cold.
