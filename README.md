@@ -220,6 +220,7 @@ The project needs the tools of this machine's `chip` image: ngspice 45 with the 
 | `make transfer` | bisects the outer transitions trimmed and at LSB code 8 at every corner, outside CI, into `build/transfer/` |
 | `make trim` | runs the trim bench on its 8 mismatch samples at every corner, outside CI, into `build/trim/` |
 | `make agreement` | runs the model against the transistors at every corner, outside CI, into `build/agreement/` |
+| `make stretch` | runs the procedure and the 16-level staircase in the wide mode at tt, outside CI, into `build/stretch/` |
 | `make crossed` | runs the block benches at the crossed corners, outside CI, into `build/crossed/` |
 | `python3 doc/datasheet.py VALUES_CSV RUN_NAME` | rewrites the characteristics tables and plots of `doc/datasheet.md` from a sign-off's `spec/values.csv`, with a trim run's values and name as optional third and fourth arguments |
 

@@ -318,3 +318,16 @@ Fix: the planted circuit fault halves the t_off current source in its place (`te
 At the crossing of the ff process, 1.32 V, -40 C and wcs passives (`make crossed`, schematic, before the TDC flop lost its latch) the first cut's amplifier gave chord gains of 5.86 to 6.09, under the 6.4 of ta_gain_min, as it does at ff_cold. It ran at every other crossing.
 
 Fix: none in this release. The case rests with the amplifier that the corner work replaces, and `ta_gain_min` stays in `signoff/pending` for ff_cold and ss_cold.
+
+## Figures that the extracted core moved
+
+On the extracted core (sign-off of 2f38d68) four figures that the schematic met were missed:
+
+| Figure | Schematic | Extracted core |
+|---|---|---|
+| `overrange` wrong codes at ff_cold | 0 | 2 |
+| `step` wrong codes at ff_cold | 0 | 2 |
+| `capture` setup margin at tt (ns) | +0.99 | -0.59 |
+| model INL at ss_hot (LSB) | 0.07 | no model |
+
+The drawn wires raise K by 12 % and lower the amplifier's gain by 9 %, and they load the lines and the latches, so the amplifier's outputs, and the flops behind them, come later. The capture margin then falls after the falling edge at tt too, and the recovery benches, whose levels are the code centres of a 7.5 mV LSB, read codes near transitions wrongly at ff_cold. At ss_hot the model's fit, which gives all fifteen flip-flops one offset, misplaced 15 of 180 decisions of the block runs and stopped. None of these was mended in this release: the rows stay in `signoff/pending` with the extracted figures, and the capture margin of the extracted core is what `flow/necstep_logic.sdc` now carries. The causes named here were read from the figures and were not confirmed by a run of their own.
