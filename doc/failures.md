@@ -331,3 +331,21 @@ On the extracted core (sign-off of 2f38d68) four figures that the schematic met 
 | model INL at ss_hot (LSB) | 0.07 | no model |
 
 The drawn wires raise K by 12 % and lower the amplifier's gain by 9 %, and they load the lines and the latches, so the amplifier's outputs, and the flops behind them, come later. The capture margin then falls after the falling edge at tt too, and the recovery benches, whose levels are the code centres of a 7.5 mV LSB, read codes near transitions wrongly at ff_cold. At ss_hot the model's fit, which gives all fifteen flip-flops one offset, misplaced 15 of 180 decisions of the block runs and stopped. None of these was mended in this release: the rows stay in `signoff/pending` with the extracted figures, and the capture margin of the extracted core is what `flow/necstep_logic.sdc` now carries. The causes named here were read from the figures and were not confirmed by a run of their own.
+
+## Model block runs on the flat extracted core
+
+The first sign-off on the extracted core stopped every `linearity` run at the model's noise run: `benches/model_blocks.py` runs `benches/noise.sp` itself, and its held nodes (`xcore.xlines.mp`, `xcore.xamp.xl1.x`) do not exist in the flat extraction, whose inner nets are `xcore.xlines_mp` and `xcore.xamp_xl1_x`. The sources were left on empty nodes, and the latch's separating current came out as zero.
+
+Fix: `noise_body` renames those paths as signoff does in its own decks whenever the netlist holds a flat core.
+
+## Staircase at ss_cold past its time-out on the extracted core
+
+In the same sign-off the `staircase` run at ss_cold was stopped by signoff's 30-minute limit during its staircase part, after a 14-minute procedure. The other corners took 21 to 25 minutes.
+
+Fix: the bench's limit is 60 minutes; the run at ss_cold then took 1,474 CPU seconds in the sign-off of 2f38d68.
+
+## Layout build broken by a second build at once
+
+In a `.ci/run` the two planted faults of the core rebuilt the layout at the same moment, and one build stopped: the kit's PCell library writes a preprocessed module under one fixed name in the temporary folder and removes it after use, so the other build found it gone. The fault then counted as not caught.
+
+Fix: every layout build runs with a temporary folder of its own under `build/gds/`.
