@@ -45,6 +45,16 @@ TABLES = [
         ("ta_gain_min", "Least chord gain over a ±25 ps input"),
         ("ta_gain_max", "Greatest chord gain over a ±25 ps input"),
     ]),
+    ("Offset trim at 27 C and 1.2 V on the process of the corner", "corners", [
+        ("trim_span", "Move of the 7/8 transition from trim code 0 to code 31"),
+        ("trim_span_fast", "The same move on fast silicon"),
+        ("trim_carry", "Least margin of a trim bit over all lower bits together"),
+        ("trim_bit0", "Move by trim bit 0 alone"),
+        ("trim_bit1", "Move by trim bit 1 alone"),
+        ("trim_bit2", "Move by trim bit 2 alone"),
+        ("trim_bit3", "Move by trim bit 3 alone"),
+        ("trim_bit4", "Move by trim bit 4 alone"),
+    ]),
     (TRIM_TABLE, "corners", [
         ("offset_after_trim", "Input offset after the tester procedure"),
         ("trim_search", "Offset code found against the optimum at the corner"),
