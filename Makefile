@@ -3,7 +3,7 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 RTL := rtl/necstep_logic.sv rtl/therm_decode.sv rtl/trim_search.sv
 LOGIC := build/logic
 
-.PHONY: all test staircase stretch transfer trim agreement signoff crossed layout layout-plot clean
+.PHONY: all test staircase stretch transfer trim agreement nominal-params signoff crossed layout layout-plot clean
 
 all: $(LOGIC)/necstep.vvp $(LOGIC)/logic_model.inc $(LOGIC)/necstep_logic.spice build/tester/tester_cosim.vvp \
 	build/bias/bias_loops.spice build/gds/core.gds
@@ -52,6 +52,11 @@ stretch: all
 # the model's transitions against the transistors at every corner, outside the sign-off, recorded in the README
 agreement: all
 	signoff sim benches/sweeps.toml model --out build/agreement
+
+# the model's typical parameters from the block runs at tt, for the logic bench; commit the result
+nominal-params: all
+	signoff sim benches/sweeps.toml blocks --corner tt --out build/blocks
+	cp build/blocks/spec/blocks/tt/nominal.params model/nominal.params
 
 signoff: all
 	signoff run signoff/necstep.toml

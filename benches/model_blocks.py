@@ -666,7 +666,9 @@ def main(argv):
         print("usage: model_blocks.py PARAMETER_FILE", file=sys.stderr)
         return 2
     try:
-        parameters = write_parameters(converter.Context(), argv[1])
+        # a relative name lands in the run's own folder, not in the project
+        context = converter.Context()
+        parameters = write_parameters(context, os.path.join(context.folder, argv[1]))
     except (ModelError, converter.BenchError, figures.FigureError, OSError, KeyError) as error:
         print(f"model_blocks.py: {error}", file=sys.stderr)
         return 1

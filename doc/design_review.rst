@@ -293,6 +293,12 @@ that made them; figures of the sign-off run are in ``README.md`` and ``doc/datas
      - Open. The setup margin is -0.74 ns at ss_cold and -0.21 ns at ss_hot, the hold margin
        0.35 ns at ff_cold (``capture``), and the flow's slack -0.72 ns at both libraries; both
        slack rows stay in ``signoff/pending`` (``doc/failures.md``).
+   * - R31
+     - Trim bits sized on the schematic moved the transition only 34.1 mV on the extracted core.
+     - high
+     - Longer trim channels, set on the extracted core.
+     - ``trim_span``
+     - Met at tt (48.5 mV) and ss (54.3 mV), open at ff (41.0 mV).
    * - S1
      - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
        a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.
