@@ -9,10 +9,10 @@ xrv a x vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2 u
 xrf g a x vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ follower into the resistor, wide for headroom at ss_cold
 xrd g g vdd vdd sg13_lv_pmos w=1u l=2u m=24 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ every ratio on g is a count of this finger because the model's current per um falls with width
 xrb a g vdd vdd sg13_lv_pmos w=1u l=4u m=24 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half of i_r into xrv, long against the supply
-xrr1 x rr1 vss rppd w=0.5u l=77.8u $ four segments, about 165 kohm for 2 uA
-xrr2 rr1 rr2 vss rppd w=0.5u l=77.8u $ see xrr1
-xrr3 rr2 rr3 vss rppd w=0.5u l=77.8u $ see xrr1
-xrr4 rr3 vss vss rppd w=0.5u l=77.8u $ see xrr1
+xrr1 x rr1 vss rppd w=0.5u l=76.6u $ four segments, about 162 kohm for 2 uA, which puts the lsb code at tt near mid-range
+xrr2 rr1 rr2 vss rppd w=0.5u l=76.6u $ see xrr1
+xrr3 rr2 rr3 vss rppd w=0.5u l=76.6u $ see xrr1
+xrr4 rr3 vss vss rppd w=0.5u l=76.6u $ see xrr1
 xrca a vss cap_cmim w=12u l=12u $ dominant pole of the core loop
 
 * wide mode

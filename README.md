@@ -27,6 +27,16 @@ The datasheet, with the pins, timing, power-up, the tester procedure and the cha
 
 V_R does not follow the supply (0.23 to 0.45 % from 1.08 to 1.32 V) and falls by about 0.55 mV/K, which holds I0 Rs_eff of the lines flat while a third of Rs_eff is the input pair's 2 / g_m. `lsb_trim[3:0]` adds or removes fingers of the I_R output mirror, 1.5 % a code from -12 % at code 0 to +10.5 % at code 15, and a higher code gives a larger LSB. A code change settles to 0.2 % within 12 ns.
 
+The offset trim loads line P's output with five NMOS channels whose gates take `trim[4:0]`, and line N carries a fixed copy at code 16. A channel switches charge as W (L - 0.09 um), so the bits are weighted by channel length as well as width. The `trim_span` bench converts a map of levels at code 16 and zero input at nine other codes, at 27 C and 1.2 V on the corner's process, and takes each code's move of the 7/8 transition as the input that gives the same amplifier output (`stop` minus `start`) at code 16. The lines' crossings at vdd/2 show less, because the load acts on the lower part of the edge, to which the amplifier responds. On the extracted core:
+
+| Process | Bits 0 to 4 (mV) | Code 0 to code 31 (mV) | Least margin of a bit over all lower bits (mV) |
+|---|---|---|---|
+| typical | 1.55, 3.11, 6.10, 12.10, 25.07 | 48.5 | 1.28 |
+| slow, wcs passives | 1.59, 3.33, 6.68, 13.39, 28.94 | 54.3 | 1.57 |
+| fast, bcs passives | 1.38, 2.69, 5.27, 10.29, 21.02 | 41.0 | 0.97 |
+
+On fast silicon the trim misses the 46 mV that ±23 mV needs (`trim_span_fast` in `signoff/pending`). The trim's delay comes from the output inverter's pull-up, whose strength follows the process, while K holds within 5 % through the bias.
+
 The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 
 1. Offset search in the logic. With `vcal_p` half a nominal trim step (0.75 mV) above `vcal_n`, `trim_start` starts a successive-approximation search from code 16. The search keeps the highest code whose 7/8 transition lies below the inputs, so the half step centres the residue on zero. The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
@@ -66,7 +76,7 @@ The thermometer appears `output_delay_ps` after the rising edge and clears `clea
 | `+model_seed=N` | seed of the noise, 1 by default |
 | `+model_noise_uv=X` | noise in uV rms in place of the file's, 0 for a noiseless model |
 
-The parameters come from block runs at the corner (`benches/model_blocks.py`). One transient of the whole macro, without the logic and with static trim codes, converts 21 levels: nine inputs from -200 to +200 mV at codes 16 and 8, one conversion for each offset-trim bit, and ±60 mV at LSB codes 0 and 15. Each conversion is probed at the amplifier's input and output, at every TDC tap and flop clock, and at the flags. K, the bend and the offset are fitted to the input skews, tau and T_off to the amplifier's transfer, the thresholds to the tap and flop-clock times with one flop offset taken from the decisions that the conversions made, and the exponent e to the two LSB codes. `model/nominal.params` is the tt set that the logic bench uses, written by the same script.
+The parameters come from block runs at the corner (`benches/model_blocks.py`). One transient of the whole macro, without the logic and with static trim codes, converts 21 levels: nine inputs from -200 to +200 mV at codes 16 and 8, one conversion for each offset-trim bit, and ±60 mV at LSB codes 0 and 15. Each conversion is probed at the amplifier's input and output, at every TDC tap and flop clock, and at the flags. K, the bend and the offset are fitted to the input skews, tau and T_off to the amplifier's transfer, the thresholds to the tap and flop-clock times with one flop offset taken from the decisions that the conversions made, and the exponent e to the two LSB codes. `model/nominal.params` is the tt set that the logic bench uses, written by the same script (`make nominal-params`, on the extracted core).
 
 ## Logic and its flow
 
@@ -171,7 +181,7 @@ The trim bench gives figures on its mismatch samples wherever the offset stays i
 
 A conversion of the whole macro costs 20 to 25 CPU seconds in a sign-off on this machine, with eight runs on eight cores, and the extracted core costs about the same as its schematic (1,326 CPU s for the staircase at tt against 1,492 s on the schematic in a run alone). The runs use trapezoidal integration, reltol 1e-4, a 50 ps step limit, KLU and trtol at 1, which ngspice forces where the `d_cosim` logic is present and the benches without it set themselves. Each looser setting that was tried (reltol 2e-4 and 5e-4, xtrtol 2, step limits of 100, 200 and 500 ps) either moved the procedure's codes or saved under 5 %, and a conversion's time goes with its device count, about a third in the fifteen strongarms (`doc/failures.md`).
 
-Three benches run outside the sign-off, from `benches/sweeps.toml`: the trim bench (40 runs of about 19 CPU minutes, `make trim`), the model's agreement (about 30 CPU minutes a corner, `make agreement`) and the wide mode's `stretch` (about 26 CPU minutes, `make stretch`). The trim and agreement rows stay in `signoff/pending`, and the stretch rows, which gate nothing, are noted as not measured. The stretch bench left because the sign-off starts its runs in the order of the rows, and the stretch rows come last: in the `.ci/run` of 186828b it started 28 minutes in, ran alone for its last 15 minutes, and the spec check took 51 minutes. `transfer` stays a make target too. The runs of the `.ci/run` of commit 2f38d68 took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own time for the decks:
+Three benches run outside the sign-off, from `benches/sweeps.toml`: the trim bench (40 runs of about 19 CPU minutes, `make trim`), the model's agreement (about 30 CPU minutes a corner, `make agreement`) and the wide mode's `stretch` (about 26 CPU minutes, `make stretch`). The trim and agreement rows stay in `signoff/pending`, and the stretch rows, which gate nothing, are noted as not measured. The stretch bench left because the sign-off starts its runs in the order of the rows, and the stretch rows come last: in the `.ci/run` of 186828b it started 28 minutes in, ran alone for its last 15 minutes, and the spec check took 51 minutes. `transfer` stays a make target too, and `make nominal-params` runs the block runs at tt from the same file. The runs of the `.ci/run` of commit 2f38d68 took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own time for the decks:
 
 | Bench | Runs | Conversions a run | Each (s) | Total (s) |
 |---|---|---|---|---|
@@ -220,6 +230,7 @@ The project needs the tools of this machine's `chip` image: ngspice 45 with the 
 | `make transfer` | bisects the outer transitions trimmed and at LSB code 8 at every corner, outside CI, into `build/transfer/` |
 | `make trim` | runs the trim bench on its 8 mismatch samples at every corner, outside CI, into `build/trim/` |
 | `make agreement` | runs the model against the transistors at every corner, outside CI, into `build/agreement/` |
+| `make nominal-params` | rewrites `model/nominal.params` from the block runs at tt, into `build/blocks/` first |
 | `make stretch` | runs the procedure and the 16-level staircase in the wide mode at tt, outside CI, into `build/stretch/` |
 | `make crossed` | runs the block benches at the crossed corners, outside CI, into `build/crossed/` |
 | `python3 doc/datasheet.py VALUES_CSV RUN_NAME` | rewrites the characteristics tables and plots of `doc/datasheet.md` from a sign-off's `spec/values.csv`, with a trim run's values and name as optional third and fourth arguments |

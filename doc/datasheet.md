@@ -2,7 +2,7 @@
 
 Necstep is a 4-bit, 100 MS/s time-domain flash digitizer for IHP SG13G2. It is a hard macro that watches analog nodes and supply droop inside a microcontroller, and converts a differential input of ±60 mV around a common mode of 0.7 V with an LSB of 7.5 mV. The input sets the currents of a pair of current-starved delay lines, so a clock edge leaves the pair as an edge skew. An SR-latch time amplifier with a built-in offset delay stretches the skew by 8, and a 15-stage inverter-chain TDC with sense-amplifier flip-flops counts it in units of one stage delay. The logic turns the thermometer into a binary code and holds the successive-approximation search of the offset trim.
 
-Two trims are set once per part by the tester at 27 C and 1.2 V and stored on the chip. The offset trim is a 5-bit binary-weighted switched MOS load on one delay line, with a nominal step of 1.5 mV of input. The LSB trim is a 4-bit trim of the lines' bias current I_R, 1.5 % a code from -12 % at code 0 to +10.5 % at code 15 (`tracking_bias`, schematic, run during the bias design). A real-number SystemVerilog model of the channel (`model/necstep_model.sv`, with the logic in `model/necstep_channel.sv`) is provided for the chip's simulations in Icarus Verilog and Verilator.
+Two trims are set once per part by the tester at 27 C and 1.2 V and stored on the chip. The offset trim is a 5-bit binary-weighted switched MOS load on one delay line, with a step of 1.55 mV of input at typical and a span of 48.5 mV from code 0 to code 31 (`trim_span`, extracted core, 27 C and 1.2 V). The LSB trim is a 4-bit trim of the lines' bias current I_R, 1.5 % a code from -12 % at code 0 to +10.5 % at code 15 (`tracking_bias`, schematic, run during the bias design). A real-number SystemVerilog model of the channel (`model/necstep_model.sv`, with the logic in `model/necstep_channel.sv`) is provided for the chip's simulations in Icarus Verilog and Verilator.
 
 Every figure in this datasheet comes from simulation, in ngspice with the kit's models for the circuits and in Icarus Verilog for the logic and the real-number model, or from the OpenROAD flow of the logic. Each one names the run that made it and says whether it comes from the schematic, an extracted layout or the model.
 
