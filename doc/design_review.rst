@@ -298,7 +298,7 @@ that made them; figures of the sign-off run are in ``README.md`` and ``doc/datas
      - high
      - Longer trim channels, set on the extracted core.
      - ``trim_span``
-     - Met at tt (48.5 mV) and ss (54.3 mV), open at ff (41.0 mV).
+     - Met at tt (49.7 mV) and ss (55.9 mV), open at ff (42.3 mV).
    * - S1
      - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
        a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.

@@ -354,8 +354,8 @@ Fix: every layout build runs with a temporary folder of its own under `build/gds
 
 The trim bits were sized on the schematic, with 5 fF estimated on line P's output. The drawn core's wiring puts 21 to 23 fF there, and on the extracted core at tt, 27 C and 1.2 V the bits moved the 7/8 transition by 0.59, 2.47, 5.16, 8.96 and 16.77 mV (`trim_span`), 34.1 mV from code 0 to code 31 against the 46 mV that ±23 mV needs. Bit 4 weighed 0.01 mV less than bits 0 to 3 together, and bit 0 less than the tester's half step of 0.75 mV. Bit 0, on a 0.13 um channel, switched little charge at any wiring, because a channel's switched charge goes as W (L - 0.09 um), not as its area. The lines' crossings at vdd/2 show the trim lighter than the amplifier does, since the load acts on the lower part of the edge, so `trim_span` reads it at the amplifier's output.
 
-Fix: bits 1 to 3 keep their widths on 0.3 um channels, bit 4 on 0.33 um, because its own load slows the edge that it acts on, and bit 0 on 0.2 um, so the lines' junction load stays as it was. The bits now weigh 1.55, 3.11, 6.10, 12.10 and 25.07 mV at tt, a span of 48.5 mV, and the span is 54.3 mV at ss and 41.0 mV at ff (`signoff sim` of `trim_span` at tt, ss_hot and ff_hot, extracted core). The larger channel of bit 4, which is on at code 16 on line P and in its copy on line N, loads both outputs a little more, and the amplifier's gain rose by 1.5 % at tt (7.63 against 7.50, `ta`). In the `.ci/run` of 6768759 the procedure's LSB code at tt rose from 11 to 12, the `step` bench, which converts at LSB code 8, read 2 wrong codes at tt, and ff_cold read 1 missing code on the staircase (level 1 lay 0.4 mV above the first transition). Each of these levels sits within about a millivolt of a transition. The four segments of the I_R resistor were shortened from 77.8 to 76.6 um, one step of the LSB trim, which puts the LSB code at tt at 10 and gave 0 wrong codes at tt, ss_hot and ff_hot on `step` and exact staircases at tt and ff_cold (`signoff sim` on the same tree); 1.5 % less I_R gave the same on `step` but 1 missing code at ff_cold.
+Fix: bits 1 to 3 keep their widths on 0.3 um channels, bit 4 on 0.33 um, because its own load slows the edge that it acts on, and bit 0 on 0.2 um, so the lines' junction load stays as it was. The larger channel of bit 4, which is on at code 16 on line P and in its copy on line N, loads both outputs a little more, and the amplifier's gain rose by 1.5 % at tt. In the `.ci/run` of 6768759 the procedure's LSB code at tt went from 11 to 12, the `step` bench, which converts at LSB code 8, read 2 wrong codes at tt, and the staircase at ff_cold read 1 missing code, each at a level within about a millivolt of a transition. The four segments of the I_R resistor were then shortened from 77.8 to 76.6 um, one step of the LSB trim. In the `.ci/run` of 7566c9b the LSB code at tt is 10, `step` and `overrange` read what they read before the trim changed at every corner, and the staircases at tt and ff_cold are exact. The bits weigh 1.60, 3.20, 6.30, 12.44 and 25.73 mV at tt, a span of 49.7 mV, and the span is 55.9 mV at ss and 42.3 mV at ff. The staircase at ss_cold reads 9 missing codes where it read 8.
 
-Fast silicon stays short of 46 mV. The trim's delay comes from the output inverter's pull-up, whose strength follows the process (code 0 moves the lines' skew at vdd/2 by 12.3 ps at ff, 15.5 ps at tt and 19.0 ps at ss), while K holds within 5 % through the bias. Bits sized for 46 mV on fast silicon would weigh 1.7 mV at tt.
+Fast silicon stays short of 46 mV. The trim's delay comes from the output inverter's pull-up, whose strength follows the process (in `signoff sim` runs before the I_R change, code 0 moved the lines' skew at vdd/2 by 12.3 ps at ff, 15.5 ps at tt and 19.0 ps at ss), while K holds within 5 % through the bias. Bits sized for 46 mV on fast silicon would weigh 1.7 mV at tt.
 
-A second attempt moved the trim load to the first inverter's output fp (and fn for the copy), whose rise follows the ramp of the starved node, so that a step follows K. With bits of 0.3, 0.6, 1.2 and 2.4 um on 0.3 um channels and bit 0 at 0.3 um by 0.2 um the span was 48.8, 47.9 and 46.7 mV at tt, ss and ff, within 4 % of each other. The load on fp raised K by 16 % and lowered the amplifier's gain at tt from 7.5 to 7.0, and the procedure's LSB code rose to 15 at ff_cold, where 2 codes went missing. With the I_R resistor shortened by 4.4 % to bring the LSB codes back to mid-range (and 0.32 um channels), ff_cold took LSB code 12 and still read 2 missing codes at an LSB of 6.54 mV, ff_hot 3 and ss_cold 10, because the first inverter's delay with its heavier load follows temperature and supply more than the starved node does. That attempt was not taken.
+A second attempt moved the trim load to the first inverter's output fp (and fn for the copy), whose rise follows the ramp of the starved node, so that a step follows K. With bits of 0.3, 0.6, 1.2 and 2.4 um on 0.3 um channels and bit 0 at 0.3 um by 0.2 um the span was 48.8, 47.9 and 46.7 mV at tt, ss and ff, within 4 % of each other. The load on fp raised K by 16 % and lowered the amplifier's gain at tt from 7.5 to 7.0, and the procedure's LSB code rose to 15 at ff_cold, where 2 codes went missing. With the I_R resistor shortened by 4.4 % to bring the LSB codes back to mid-range (and 0.32 um channels), ff_cold took LSB code 12 and still read 2 missing codes at an LSB of 6.54 mV, ff_hot 3 and ss_cold 10, because the first inverter's delay with its heavier load follows temperature and supply more than the starved node does. That attempt was not taken. These runs were `signoff sim` runs of `trim_span`, `ta` and `staircase` on working trees that were not committed.
