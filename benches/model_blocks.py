@@ -90,7 +90,9 @@ def stop_ns(count):
     return FIRST_EDGE_NS + count * PERIOD_NS - 2.0
 
 
-def block_body(schedule, raw_name):
+def block_body(schedule, raw_name, buffered_trims=False):
+    """The block run's deck body. With buffered_trims the trim pins are driven through
+    sg13g2_buf_1, as the chip's registers drive them."""
     trims = [bits(conversion.trim, 5) for conversion in schedule]
     lsbs = [bits(conversion.lsb, 4) for conversion in schedule]
     lines = [".include benches/harness.inc", "",
@@ -98,7 +100,12 @@ def block_body(schedule, raw_name):
              "* amplifier's output skews at tt scattered by up to 50 ps (one LSB) about a smooth transfer.",
              ".option trtol=1", "", "* static codes, no logic"]
     for index in range(5):
-        lines.append(step_source(f"vt{index}", f"t{index}", [code[index] for code in trims]))
+        values = [code[index] for code in trims]
+        if buffered_trims:
+            lines.append(step_source(f"vt{index}", f"trim_source{index}", values))
+            lines.append(f"xtrim_buffer{index} t{index} trim_source{index} vdd vss sg13g2_buf_1")
+        else:
+            lines.append(step_source(f"vt{index}", f"t{index}", values))
     for index in range(4):
         lines.append(step_source(f"vl{index}", f"l{index}", [code[index] for code in lsbs]))
     lines += ["vcal cal 0 0", "vsource_cal_p source_cal_p 0 0.7", "vsource_cal_n source_cal_n 0 0.7", "",

@@ -8,7 +8,6 @@ code's move of the 7/8 transition is the input that gives, at code 16, the same 
 to which the amplifier responds, so the crossings at vdd/2 would show too little.
 """
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -30,22 +29,6 @@ SCHEDULE = ([Conversion("warmup", 0.0), Conversion("warmup", 0.0)]
 
 class SpanError(Exception):
     pass
-
-
-def buffered_trims(body):
-    """The block run's trim sources moved behind sg13g2_buf_1, as the chip's registers drive them."""
-    lines = []
-    for line in body.splitlines():
-        match = re.match(r"(vt(\d)) (t\d) 0 (pwl\(.*\))$", line)
-        if match:
-            name, bit, node, wave = match.groups()
-            lines.append(f"{name} trim_source{bit} 0 {wave}")
-            lines.append(f"xtrim_buffer{bit} {node} trim_source{bit} vdd vss sg13g2_buf_1")
-        else:
-            lines.append(line)
-    if sum(line.startswith("xtrim_buffer") for line in lines) != 5:
-        raise SpanError("the block run does not drive the five trim pins")
-    return "\n".join(lines)
 
 
 def read_map(points, skew):
@@ -82,6 +65,7 @@ def moves(results):
     reference = [result for result in levels if result["level_mv"] == 0.0]
     if len(reference) != 1:
         raise SpanError("the map needs one conversion at zero input")
+    zero = read_map(points, reference[0]["dt_out_ps"])
     found = {MIDDLE: 0.0}
     for result in results:
         code = result["conversion"].trim
@@ -92,7 +76,7 @@ def moves(results):
         if result["level_mv"] != 0.0:
             raise SpanError(f"trim code {code} was not converted at zero input")
         # an output that the map reaches at input v is cancelled by -v, so the transition moves by -v
-        found[code] = read_map(points, reference[0]["dt_out_ps"]) - read_map(points, result["dt_out_ps"])
+        found[code] = zero - read_map(points, result["dt_out_ps"])
     return found
 
 
@@ -114,7 +98,7 @@ def weights(found):
 
 
 def bench(context):
-    body = buffered_trims(model_blocks.block_body(SCHEDULE, "trim_span.raw"))
+    body = model_blocks.block_body(SCHEDULE, "trim_span.raw", buffered_trims=True)
     header = converter.at_search_conditions(context.header)
     converter.run(context.folder, "trim_span", converter.deck("necstep trim span", header, context.netlist, body))
     vectors = model_blocks.read_raw(os.path.join(context.folder, "trim_span.raw"))

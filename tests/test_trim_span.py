@@ -114,12 +114,15 @@ def test_code_beyond_the_map_fails():
 
 
 def test_trim_pins_go_through_buffers():
-    body = trim_span.buffered_trims(model_blocks.block_body(trim_span.SCHEDULE, "x.raw"))
+    body = model_blocks.block_body(trim_span.SCHEDULE, "x.raw", buffered_trims=True)
     for bit in range(5):
         assert f"xtrim_buffer{bit} t{bit} trim_source{bit} vdd vss sg13g2_buf_1" in body
         assert f"vt{bit} trim_source{bit} 0 pwl(" in body
+        assert f"vt{bit} t{bit} 0" not in body
 
 
-def test_body_without_trim_sources_fails():
-    with pytest.raises(trim_span.SpanError):
-        trim_span.buffered_trims(".include benches/harness.inc\nvcal cal 0 0")
+def test_block_runs_drive_trim_pins_directly():
+    body = model_blocks.block_body(trim_span.SCHEDULE, "x.raw")
+    for bit in range(5):
+        assert f"vt{bit} t{bit} 0 pwl(" in body
+    assert "xtrim_buffer" not in body
