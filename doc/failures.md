@@ -358,4 +358,4 @@ Fix: bits 1 to 3 keep their widths on 0.3 um channels, bit 4 on 0.33 um, because
 
 Fast silicon stays short of 46 mV. The trim's delay comes from the output inverter's pull-up, whose strength follows the process (in `signoff sim` runs before the I_R change, code 0 moved the lines' skew at vdd/2 by 12.3 ps at ff, 15.5 ps at tt and 19.0 ps at ss), while K holds within 5 % through the bias. Bits sized for 46 mV on fast silicon would weigh 1.7 mV at tt.
 
-A second attempt moved the trim load to the first inverter's output fp (and fn for the copy), whose rise follows the ramp of the starved node, so that a step follows K. With bits of 0.3, 0.6, 1.2 and 2.4 um on 0.3 um channels and bit 0 at 0.3 um by 0.2 um the span was 48.8, 47.9 and 46.7 mV at tt, ss and ff, within 4 % of each other. The load on fp raised K by 16 % and lowered the amplifier's gain at tt from 7.5 to 7.0, and the procedure's LSB code rose to 15 at ff_cold, where 2 codes went missing. With the I_R resistor shortened by 4.4 % to bring the LSB codes back to mid-range (and 0.32 um channels), ff_cold took LSB code 12 and still read 2 missing codes at an LSB of 6.54 mV, ff_hot 3 and ss_cold 10, because the first inverter's delay with its heavier load follows temperature and supply more than the starved node does. That attempt was not taken. The same devices on the second inverter's output gp moved the transition only 20.7 mV at tt, with 23.9 mV at ss and 18.9 mV at ff, and lowered the amplifier's gain at tt to 7.0. These runs were `signoff sim` runs of `trim_span`, `ta` and `staircase` on working trees that were not committed.
+A second attempt moved the trim load to the first inverter's output fp (and fn for the copy), whose rise follows the ramp of the starved node, so that a step follows K. With bits of 0.3, 0.6, 1.2 and 2.4 um on 0.3 um channels and bit 0 at 0.3 um by 0.2 um the span was 48.8, 47.9 and 46.7 mV at tt, ss and ff, within 4 % of each other. The load on fp raised K by 16 % and lowered the amplifier's gain at tt from 7.5 to 7.0, and the procedure's LSB code rose to 15 at ff_cold, where 2 codes went missing. With the I_R resistor shortened by 4.4 % to bring the LSB codes back to mid-range (and 0.32 um channels), ff_cold took LSB code 12 and still read 2 missing codes at an LSB of 6.54 mV, ff_hot 3 and ss_cold 10, because the first inverter's delay with its heavier load follows temperature and supply more than the starved node does. Two of its layouts failed DRC first: a 0.15 um wide bit 0 put the layout script's Metal1 and Metal2 pads closer than their spacing, and 0.315 um channels put the PCells' contacts off the 5 nm grid, so the bits were drawn at least 0.3 um wide on lengths of whole hundredths of a micron. That attempt was not taken. The same devices on the second inverter's output gp moved the transition only 20.7 mV at tt, with 23.9 mV at ss and 18.9 mV at ff, and lowered the amplifier's gain at tt to 7.0. These runs were `signoff sim` runs of `trim_span`, `ta` and `staircase` on working trees that were not committed.
