@@ -74,7 +74,8 @@ that made them; figures of the sign-off run are in ``README.md`` and ``doc/datas
      - high
      - The trim load hangs on line P's output buffer, line N carries the copy at code 16.
      - ``trim`` (``step_mv``)
-     - Open. Bits 3 and 4 weigh 12.5 and 24.7 mV as planned, but the small bits fall short. On the nominal circuit at tt the search lands on code 16 and bit 0 adds no visible step at 16 to 17 (``trim``, ``step_mv`` = 0).
+     - Bits of 1.60, 3.20, 6.30, 12.44 and 25.73 mV at tt on the extracted core (``trim_span``,
+       sign-off of 7566c9b); see R31.
    * - R8
      - A search repeated at every corner hides the drift of a part trimmed once at 27 C.
      - medium
@@ -83,9 +84,10 @@ that made them; figures of the sign-off run are in ``README.md`` and ``doc/datas
      - ``trim``
      - Built. ``trim`` searches at 27 C and 1.2 V and measures at the corner on the same
        sample, and the hot and cold corners of a process share the one search, as a part
-       does. At tt all 8 samples end within -1.25 to +0.75 mV and at ff_cold within ±3 mV.
-       The drift away from 27 C is visible: up to +6.25 mV at ff_hot, and at the ss corners
-       most samples beyond ±16 mV (``trim``, all corners, ``README.md``).
+       does. On the extracted core the offset after trim fails at tt, where samples carry
+       offsets before trim beyond the trim's reach. On the schematic (sign-off of 5619bcf) the
+       drift away from 27 C was visible: up to +6.25 mV at ff_hot, and at the ss corners most
+       samples beyond ±16 mV (``trim``, all corners, ``README.md``).
    * - R9
      - Inputs beyond full scale fold back or repeat a stale code.
      - medium
@@ -299,6 +301,14 @@ that made them; figures of the sign-off run are in ``README.md`` and ``doc/datas
      - Longer trim channels, set on the extracted core.
      - ``trim_span``
      - Met at tt (49.7 mV) and ss (55.9 mV), open at ff (42.3 mV).
+   * - R32
+     - Documents gave offset after trim as met at tt and ff_cold from schematic runs, and a
+       reset at every corner.
+     - medium
+     - Those figures are marked schematic; the extracted core fails at tt; reset and missing
+       codes narrowed.
+     - documents
+     - Done.
    * - S1
      - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
        a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.
@@ -317,8 +327,9 @@ that made them; figures of the sign-off run are in ``README.md`` and ``doc/datas
        pair's bias, and budget the latch offset through C_L / I.
      - ``trim`` with mismatch
      - Open. The first cut's latches ship, with their common mode reset to a replica each
-       conversion. Before trim the 8 tt samples of the last sign-off measured -26.7 to
-       +12.4 mV at code 16, and one sample ran the search to code 31. The rebuilt latches
+       conversion. On the schematic before trim the 8 tt samples of an earlier sign-off measured
+       -26.7 to +12.4 mV at code 16, and one sample ran the search to code 31. On the extracted
+       core offsets before trim at tt lie beyond the trim's reach. The rebuilt latches
        (push-pull separating current of six times the latch bias) were not taken into the
        converter.
    * - S3

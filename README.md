@@ -39,7 +39,7 @@ On fast silicon the trim misses the 46 mV that ±23 mV needs (`trim_span_fast` i
 
 The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 
-1. Offset search in the logic. With `vcal_p` half a nominal trim step (0.75 mV) above `vcal_n`, `trim_start` starts a successive-approximation search from code 16. The search keeps the highest code whose 7/8 transition lies below the inputs, so the half step centres the residue on zero. The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
+1. Offset search in the logic. With `vcal_p` 0.75 mV above `vcal_n`, half the specified trim step of 1.5 mV (bit 0 weighs 1.60 mV at typical on the drawn core, table above), `trim_start` starts a successive-approximation search from code 16. The search keeps the highest code whose 7/8 transition lies below the inputs, so the half step centres the residue on zero. The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
 2. LSB search by the tester, bit 3 first. For each bit the tester converts at +52.5 mV and at -52.5 mV, the outer transitions of an ideal converter, and clears the bit when the mean span of the two codes is below 14.
 3. Offset search again, at the final LSB code. The LSB code moves a nulled offset by about one trim step, so the tester loads the codes on either side of the first result through `trim_load`, converts each once at the same inputs, and keeps the same rule. Where an end of the three still wins, it moves the three codes on and repeats.
 
@@ -158,20 +158,20 @@ The schematic column comes from `signoff sim --schematic -D core_schematic=cells
 | model parts in noise, single search: offset code more than one from the optimum, of 100 | 4 | 10 | (3) | 5 | 3 | `linearity` (model) |
 | model parts in noise, median of nine: the same, of 100 | 0 | 0 | (3) | 1 | 0 | `linearity` (model) |
 | model against transistors at codes 16 and 8, worst transition (LSB) | 0.10 | 0.30 | 0.8 | 0.10 | 0.10 | `model` (4) |
-| trim samples with an offset after trim, of 8 | 8 | 5 | 1 | 8 | 8 | `trim` (5) |
-| offset after trim (mV) | -1.25 to +0.75 | -7.25 to +11.75 | +13.25 | -3.75 to +6.25 | -2.75 to +0.25 | `trim` (5) |
-| samples within ±3 mV after trim | 8 | 1 | 0 | 6 | 8 | `trim` (5) |
-| offset before trim, code 16 (mV) | -24.6 to +15.4 | -9.8 (1 sample) | +39.5 (1 sample) | -20.4 to +8.9 | -17.0 to +6.2 | `trim` (5) |
-| search error against the optimum at the corner (codes) | 0 to 1 | 0 (1 sample) | 6 (1 sample) | 0 to 5 | 0 to 3 | `trim` (5) |
+| trim samples with an offset after trim, of 8, schematic | 8 | 5 | 1 | 8 | 8 | `trim` (5) |
+| offset after trim (mV), schematic | -1.25 to +0.75 | -7.25 to +11.75 | +13.25 | -3.75 to +6.25 | -2.75 to +0.25 | `trim` (5) |
+| samples within ±3 mV after trim, schematic | 8 | 1 | 0 | 6 | 8 | `trim` (5) |
+| offset before trim, code 16 (mV), schematic | -24.6 to +15.4 | -9.8 (1 sample) | +39.5 (1 sample) | -20.4 to +8.9 | -17.0 to +6.2 | `trim` (5) |
+| search error against the optimum at the corner (codes), schematic | 0 to 1 | 0 (1 sample) | 6 (1 sample) | 0 to 5 | 0 to 3 | `trim` (5) |
 
 (1) From `signoff sim signoff/necstep.toml tracking_bias` at each corner on commit 7566c9b; the sign-off runs only benches that a row reads.
 (2) Not measured: at ss_hot and ss_cold the outer transitions lay outside the staircase's windows (±12 mV around ±52.5 mV), so the LSB there is more than 20 % from 7.5 mV.
 (3) No model: the fit of the block runs stopped, because one flop offset common to the fifteen flip-flops misplaced 47 of 300 decisions. On the schematic the model's INL was 1.11 LSB at ss_cold (sign-off of b448f1c).
 (4) From `signoff sim` runs of `benches/model.py` on the schematic, outside CI: ss_hot and ff_cold on commit 85c4fce and tt, ss_cold and ff_hot on the working tree just before it. `make agreement` runs it now. With ±6 mV windows in three steps the figure resolves about 0.2 LSB; at ss_cold 12 of the 15 transistor transitions lay outside the bracketed part of the windows, which the bench counts as 0.8 LSB. It was not run on the extracted core.
-(5) From the sign-off of commit 5619bcf, on the schematic, the last that ran the trim bench; the bench itself has not changed since, except that every run now simulates its own procedure. `make trim` runs it now.
+(5) From the sign-off of commit 5619bcf, on the schematic before the core was drawn, the last that ran the trim bench; the bench has not changed since, except that every run now simulates its own procedure, and `make trim` runs it now. They stand for no corner of the extracted core. There the offset after trim fails at tt: fixed-seed mismatch samples carry offsets before trim beyond the trim's reach, and the search ends at code 0 or 31.
 (6) Not run: the bench runs at 27 C and 1.2 V on the corner's process and passives, so a cold corner would repeat its hot one.
 
-At tt every staircase code is exact with an LSB of 7.39 mV on the extracted core, as on the schematic, and at ff_cold the trimmed converter is exact too. At the ss corners the LSB grows beyond the trim's reach away from 27 C, and at ss_cold the first cut's amplifier gain falls below 3.2 (see `doc/failures.md`). Over ±25 ps the amplifier's greatest chord gain is 8.67 at ss_hot, inside the 9.6 of ta_gain_max. The converter draws 0.536 mW at tt and 100 MS/s with the logic at transistor level (0.411 mW macro, 0.125 mW logic).
+At tt every staircase code is exact with an LSB of 7.39 mV on the extracted core, as on the schematic, and at ff_cold the trimmed converter is exact too. At the ss corners the LSB grows beyond the trim's reach away from 27 C, and at ss_cold the first cut's amplifier gain falls below 3.2 (see `doc/failures.md`). At ss_cold the amplifier's latches keep their last decision through the reset phase, so the converter can read 15 on every conversion, depending on the state in which they start, and the gain there depends on the conversion before. Typical silicon also misses codes at the ends of the supply and temperature ranges. Over ±25 ps the amplifier's greatest chord gain is 8.67 at ss_hot, inside the 9.6 of ta_gain_max. The converter draws 0.536 mW at tt and 100 MS/s with the logic at transistor level (0.411 mW macro, 0.125 mW logic).
 
 The over-range and step benches read 2 wrong codes each at ff_cold on the extracted core, where the schematic read none before the core was drawn, and both rows were already open at the slow corners. The last flop decision comes 0.21 ns after the falling edge at ss_hot and 0.09 ns after it at ss_cold, and `flow/necstep_logic.sdc` still carries the -0.90 ns that the capture bench read at ss_hot in the sign-off of 2f38d68, before the offset trim was resized. These are kept in `doc/failures.md`.
 

@@ -2,7 +2,7 @@
 
 Necstep is a 4-bit, 100 MS/s time-domain flash digitizer for IHP SG13G2. It is a hard macro that watches analog nodes and supply droop inside a microcontroller, and converts a differential input of ±60 mV around a common mode of 0.7 V with an LSB of 7.5 mV. The input sets the currents of a pair of current-starved delay lines, so a clock edge leaves the pair as an edge skew. An SR-latch time amplifier with a built-in offset delay stretches the skew by 8, and a 15-stage inverter-chain TDC with sense-amplifier flip-flops counts it in units of one stage delay. The logic turns the thermometer into a binary code and holds the successive-approximation search of the offset trim.
 
-Two trims are set once per part by the tester at 27 C and 1.2 V and stored on the chip. The offset trim is a 5-bit binary-weighted switched MOS load on one delay line, with a step of 1.60 mV of input at typical and a span of 49.7 mV from code 0 to code 31 (`trim_span`, extracted core, 27 C and 1.2 V, CI sign-off of 7566c9b). The LSB trim is a 4-bit trim of the lines' bias current I_R, 1.5 % a code from -12 % at code 0 to +10.5 % at code 15 (`tracking_bias`, schematic, run during the bias design). A real-number SystemVerilog model of the channel (`model/necstep_model.sv`, with the logic in `model/necstep_channel.sv`) is provided for the chip's simulations in Icarus Verilog and Verilator.
+Two trims are set once per part by the tester at 27 C and 1.2 V and stored on the chip. The offset trim is a 5-bit binary-weighted switched MOS load on one delay line, whose bits move the input-referred offset by 1.60, 3.20, 6.30, 12.44 and 25.73 mV at typical, a span of 49.7 mV from code 0 to code 31 against the specified 1.5 mV a step and 46 mV (`trim_span`, extracted core, 27 C and 1.2 V, CI sign-off of 7566c9b). The LSB trim is a 4-bit trim of the lines' bias current I_R, 1.5 % a code from -12 % at code 0 to +10.5 % at code 15 (`tracking_bias`, schematic, run during the bias design). A real-number SystemVerilog model of the channel (`model/necstep_model.sv`, with the logic in `model/necstep_channel.sv`) is provided for the chip's simulations in Icarus Verilog and Verilator.
 
 Every figure in this datasheet comes from simulation, in ngspice with the kit's models for the circuits and in Icarus Verilog for the logic and the real-number model, or from the OpenROAD flow of the logic. Each one names the run that made it and says whether it comes from the schematic, an extracted layout or the model.
 
@@ -208,13 +208,13 @@ The rows below are not met in this release, and each stands in `signoff/pending`
 
 | Row | Limit | Figures | Run |
 |---|---|---|---|
-| No missing code | none missing | 6 missing at ss_hot, 9 at ss_cold and 2 at ff_hot | CI sign-off of 7566c9b |
-| Code error | at most 1 LSB | 3 LSB at ss_hot and 5 LSB at ss_cold | CI sign-off of 7566c9b |
+| No missing code | none missing | 6 missing at ss_hot, 9 at ss_cold and 2 at ff_hot. At ss_cold the converter can read 15 on every conversion, depending on the state in which the amplifier's latches start. Typical silicon also misses codes at the ends of the supply and temperature ranges. | CI sign-off of 7566c9b |
+| Code error | at most 1 LSB | 3 LSB at ss_hot and 5 LSB at ss_cold. At ss_cold the converter can read 15 on every conversion, depending on the state in which the amplifier's latches start. Typical silicon also misses codes at the ends of the supply and temperature ranges. | CI sign-off of 7566c9b |
 | LSB | 6.375 to 8.625 mV | No value recorded by the sign-off. The staircase's own logs give 7.39 mV at tt, 6.27 mV at ff_hot and 7.13 mV at ff_cold. At ss_hot and ss_cold an outer transition lay outside the ±12 mV window of its bisection, so the LSB there is more than 20 % from 7.5 mV. | CI sign-off of 7566c9b, `staircase` logs |
-| Least time-amplifier gain | at least 6.4 | 2.46 at ss_cold and 6.09 at ff_cold | CI sign-off of 7566c9b |
+| Least time-amplifier gain | at least 6.4 | 2.46 at ss_cold and 6.09 at ff_cold. At ss_cold the latches keep their last decision through the reset phase, so the gain there depends on the conversion before. | CI sign-off of 7566c9b |
 | Time amplifier of the drawn core alone | within 20 % of 8 | 69.1 % at ss_cold and 23.7 % at ff_cold (4.7 % at tt, 8.6 % at ss_hot, 10.8 % at ff_hot) | CI sign-off of 7566c9b, `signoff/necstep_core.toml` |
-| Offset after trim | -3 to 3 mV | -1.25 to +0.75 mV at tt and -2.75 to +0.25 mV at ff_cold (8 of 8 samples each), -3.75 to +6.25 mV at ff_hot (6 of 8 within the limit), -7.25 to +11.75 mV on the 5 samples measured at ss_hot (1 within), +13.25 mV on the one sample measured at ss_cold | sign-off of 5619bcf (schematic), the last that ran the trim bench |
-| Trim search | at most 1 code from the optimum | 0 to 1 at tt, 0 to 5 at ff_hot, 0 to 3 at ff_cold, 0 on the one sample measured at ss_hot and 6 on the one at ss_cold | sign-off of 5619bcf (schematic) |
+| Offset after trim | -3 to 3 mV | Fails at tt on the extracted core: fixed-seed mismatch samples there carry offsets before trim beyond the trim's reach, and the search ends at code 0 or 31. On the schematic, before the core was drawn: -1.25 to +0.75 mV at tt and -2.75 to +0.25 mV at ff_cold (8 of 8 samples each), -3.75 to +6.25 mV at ff_hot (6 of 8 within the limit), -7.25 to +11.75 mV on the 5 samples measured at ss_hot (1 within), +13.25 mV on the one sample measured at ss_cold | extracted core: fails at tt, in words; schematic: sign-off of 5619bcf, the last that ran the trim bench |
+| Trim search | at most 1 code from the optimum | On the extracted core at tt the search runs to code 0 or 31 on samples whose offset lies beyond the trim's reach. On the schematic, before the core was drawn: 0 to 1 at tt, 0 to 5 at ff_hot, 0 to 3 at ff_cold, 0 on the one sample measured at ss_hot and 6 on the one at ss_cold | schematic: sign-off of 5619bcf |
 | Model agreement | at most 0.5 LSB | 0.10 LSB at tt, ff_hot and ff_cold, 0.30 LSB at ss_hot. At ss_cold 12 of the 15 transistor transitions lay outside the ±6 mV windows around the model's, which the testbench counts as 0.8 LSB. | `benches/model.py` outside CI, schematic (ss_hot and ff_cold on commit 85c4fce, the other corners on the working tree just before it) |
 | Static INL, model | at most 0.75 LSB | 0.08 LSB at tt, 0.05 LSB at ss_hot, 0.06 LSB at ff_hot and 0.13 LSB at ff_cold. At ss_cold no model was made, because one flop offset common to the fifteen flip-flops misplaced 47 of 300 decisions of the block runs. | CI sign-off of 7566c9b, model on block runs of the extracted core |
 | Logic slack, slow and fast library | at least 0 | -0.884 ns and -0.890 ns, on the path from the thermometer pins into their flip-flops, with the capture margins of the sign-off of 2f38d68 in the constraints | CI sign-off of 7566c9b |
@@ -223,7 +223,7 @@ The rows below are not met in this release, and each stands in `signoff/pending`
 | Offset trim span on fast silicon | at least 46 mV | 42.3 mV at ff, 27 C and 1.2 V, where typical silicon gives 49.7 mV and slow silicon 55.9 mV | CI sign-off of 7566c9b |
 | Capture setup margin (stretch) | at least 0 | -0.21 ns at ss_hot and -0.09 ns at ss_cold | CI sign-off of 7566c9b |
 
-At ss_hot and ss_cold the LSB grows far beyond the reach of the LSB trim. The delay pair's gain does not follow the TDC stage, which is mostly plain gate delay, and at ss_cold the amplifier's gain falls below 3.2, so codes go missing there. The trim rows were last measured in the sign-off of 5619bcf because the trim bench takes about 45,000 CPU seconds, more than the sign-off's time allows, and the same holds for the model's agreement. The slack rows follow from the capture of the thermometer on the falling edge, which the flow's constraints carry as an input delay that no repair inside the logic can shorten. `doc/failures.md` gives the causes in full.
+At ss_hot and ss_cold the LSB grows far beyond the reach of the LSB trim. The delay pair's gain does not follow the TDC stage, which is mostly plain gate delay, and at ss_cold the amplifier's gain falls below 3.2, so codes go missing there. The trim bench last ran in the sign-off of 5619bcf, on the schematic, because the trim bench takes about 45,000 CPU seconds, more than the sign-off's time allows, and the same holds for the model's agreement. The slack rows follow from the capture of the thermometer on the falling edge, which the flow's constraints carry as an input delay that no repair inside the logic can shorten. `doc/failures.md` gives the causes in full.
 
 The wide mode's rows are stretch rows, and its bench runs outside the sign-off (`make stretch`). At tt it found no missing code and no step where the code falls, both on the schematic (LSB 10.0 mV, timeout 1.65 ns after the stop at +80 mV, `signoff sim` while the mode was built) and on the extracted core (sign-off of 186828b, which still ran it).
 
@@ -235,7 +235,7 @@ The delay pair and the time amplifier are drawn as one leaf of 4,904 um2 with th
 
 ## Timing
 
-One conversion takes one period of `clk`. The falling edge resets every analog block, so each conversion starts from reset.
+One conversion takes one period of `clk`. The falling edge resets every analog block, so each conversion starts from reset, except at ss_cold, where the amplifier's latches keep their last decision through the reset phase.
 
 | Event | Edge of `clk` |
 |---|---|
@@ -264,7 +264,7 @@ The offset trim code changes only on falling edges of `clk`, so it is settled fo
 The procedure runs once per part, at 27 C and 1.2 V, with `cal` high and the tester's DC levels on `vcal_p` and `vcal_n`. It sets the offset code `t4` to `t0` in the logic and the LSB code `l3` to `l0` from the tester. Levels are differential, and the tester changes them on falling edges of `clk`.
 
 1. Start with `lsb_trim` at 8, and convert twice at 0 mV.
-2. Offset search. Hold `vcal_p` 0.75 mV above `vcal_n`, half a nominal trim step, and assert `trim_start`. The logic starts from code 16 and decides bits 4 to 0 in turn. It keeps a bit when the code registered for its trial is 8 or more, which keeps the highest code whose 7/8 transition lies below the input, so the half step centres the residue on zero. Repeat the search nine times and load the median code through `trim_load`.
+2. Offset search. Hold `vcal_p` 0.75 mV above `vcal_n`, half the specified trim step of 1.5 mV (bit 0 of the drawn core weighs 1.60 mV at typical, see the opening), and assert `trim_start`. The logic starts from code 16 and decides bits 4 to 0 in turn. It keeps a bit when the code registered for its trial is 8 or more, which keeps the highest code whose 7/8 transition lies below the input, so the half step centres the residue on zero. Repeat the search nine times and load the median code through `trim_load`.
 3. LSB search, bit 3 first. Set the bits found so far and the bit under test. Convert +52.5 mV and -52.5 mV, the outer transitions of an ideal converter, eight times each, alternating. Keep the bit when the code at +52.5 mV less the code at -52.5 mV is 14 or more on average, and clear it otherwise, because the LSB then came out too large. Reading both ends cancels the offset to first order.
 4. Offset search again at the final LSB code, as in step 2, with nine searches and the median loaded. The LSB code moves a nulled offset by about one trim step, so the search must be repeated.
 5. Store `trim[4:0]` and the LSB code. Both are loaded at every power-up.
