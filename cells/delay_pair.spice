@@ -57,17 +57,19 @@ xonn outn gn vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 * A channel switches charge as W (L - 0.09 um), so the bits keep their widths and take longer
 * channels, which leaves the lines' junction load as it was. Narrow devices switch far less than
 * their area suggests, so bit 0 stays 0.6 um wide on a shorter channel.
-xtr4 outp t4 outp vss sg13_lv_nmos w=4.8u l=0.33u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 16 units, longer since its own load slows the edge
-xtr3 outp t3 outp vss sg13_lv_nmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8 units
-xtr2 outp t2 outp vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 4 units
-xtr1 outp t1 outp vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2 units
-xtr0 outp t0 outp vss sg13_lv_nmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 1 unit
+* A bit's delay goes as its charge over the output pull-up, whose strength follows the process,
+* so the bits are sized for 1.5 mV a unit on fast silicon and weigh more at tt and ss.
+xtr4 outp t4 outp vss sg13_lv_nmos w=4.8u l=0.36u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ 16 units, longer since its own load slows the edge
+xtr3 outp t3 outp vss sg13_lv_nmos w=2.4u l=0.32u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ 8 units
+xtr2 outp t2 outp vss sg13_lv_nmos w=1.2u l=0.32u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 4 units
+xtr1 outp t1 outp vss sg13_lv_nmos w=0.6u l=0.32u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 2 units
+xtr0 outp t0 outp vss sg13_lv_nmos w=0.6u l=0.21u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 1 unit
 
 * fixed copy on line n at code 16
-xtc4 outn vdd outn vss sg13_lv_nmos w=4.8u l=0.33u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ matches xtr4
-xtc3 outn vss outn vss sg13_lv_nmos w=2.4u l=0.3u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ matches xtr3
-xtc2 outn vss outn vss sg13_lv_nmos w=1.2u l=0.3u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ matches xtr2
-xtc1 outn vss outn vss sg13_lv_nmos w=0.6u l=0.3u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches xtr1
-xtc0 outn vss outn vss sg13_lv_nmos w=0.6u l=0.2u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches xtr0
+xtc4 outn vdd outn vss sg13_lv_nmos w=4.8u l=0.36u as=1.632p ad=1.632p ps=10.28u pd=10.28u $ matches xtr4
+xtc3 outn vss outn vss sg13_lv_nmos w=2.4u l=0.32u as=0.816p ad=0.816p ps=5.48u pd=5.48u $ matches xtr3
+xtc2 outn vss outn vss sg13_lv_nmos w=1.2u l=0.32u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ matches xtr2
+xtc1 outn vss outn vss sg13_lv_nmos w=0.6u l=0.32u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches xtr1
+xtc0 outn vss outn vss sg13_lv_nmos w=0.6u l=0.21u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches xtr0
 
 .ends

@@ -47,7 +47,6 @@ TABLES = [
     ]),
     ("Offset trim at 27 C and 1.2 V on the process of the corner", "corners", [
         ("trim_span", "Move of the 7/8 transition from trim code 0 to code 31"),
-        ("trim_span_fast", "The same move on fast silicon"),
         ("trim_carry", "Least margin of a trim bit over all lower bits together"),
         ("trim_bit0", "Move by trim bit 0 alone"),
         ("trim_bit1", "Move by trim bit 1 alone"),

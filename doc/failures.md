@@ -356,6 +356,8 @@ The trim bits were sized on the schematic, with 5 fF estimated on line P's outpu
 
 Fix: bits 1 to 3 keep their widths on 0.3 um channels, bit 4 on 0.33 um, because its own load slows the edge that it acts on, and bit 0 on 0.2 um, so the lines' junction load stays as it was. The larger channel of bit 4, which is on at code 16 on line P and in its copy on line N, loads both outputs a little more, and the amplifier's gain rose by 1.5 % at tt. In the `.ci/run` of 6768759 the procedure's LSB code at tt went from 11 to 12, the `step` bench, which converts at LSB code 8, read 2 wrong codes at tt, and the staircase at ff_cold read 1 missing code, each at a level within about a millivolt of a transition. The four segments of the I_R resistor were then shortened from 77.8 to 76.6 um, one step of the LSB trim. In the `.ci/run` of 7566c9b the LSB code at tt is 10, `step` and `overrange` read what they read before the trim changed at every corner, and the staircases at tt and ff_cold are exact. The bits weigh 1.60, 3.20, 6.30, 12.44 and 25.73 mV at tt, a span of 49.7 mV, and the span is 55.9 mV at ss and 42.3 mV at ff. The staircase at ss_cold reads 9 missing codes where it read 8.
 
-Fast silicon stays short of 46 mV. The trim's delay comes from the output inverter's pull-up, whose strength follows the process (in `signoff sim` runs before the I_R change, code 0 moved the lines' skew at vdd/2 by 12.3 ps at ff, 15.5 ps at tt and 19.0 ps at ss), while K holds within 5 % through the bias. Bits sized for 46 mV on fast silicon would weigh 1.7 mV at tt.
+Fast silicon stayed short of 46 mV with those sizes. The trim's delay comes from the output inverter's pull-up, whose strength follows the process (in `signoff sim` runs before the I_R change, code 0 moved the lines' skew at vdd/2 by 12.3 ps at ff, 15.5 ps at tt and 19.0 ps at ss), while K holds within 5 % through the bias. Bits sized for 46 mV on fast silicon would weigh 1.7 mV at tt.
 
 A second attempt moved the trim load to the first inverter's output fp (and fn for the copy), whose rise follows the ramp of the starved node, so that a step follows K. With bits of 0.3, 0.6, 1.2 and 2.4 um on 0.3 um channels and bit 0 at 0.3 um by 0.2 um the span was 48.8, 47.9 and 46.7 mV at tt, ss and ff, within 4 % of each other. The load on fp raised K by 16 % and lowered the amplifier's gain at tt from 7.5 to 7.0, and the procedure's LSB code rose to 15 at ff_cold, where 2 codes went missing. With the I_R resistor shortened by 4.4 % to bring the LSB codes back to mid-range (and 0.32 um channels), ff_cold took LSB code 12 and still read 2 missing codes at an LSB of 6.54 mV, ff_hot 3 and ss_cold 10, because the first inverter's delay with its heavier load follows temperature and supply more than the starved node does. Two of its layouts failed DRC first: a 0.15 um wide bit 0 put the layout script's Metal1 and Metal2 pads closer than their spacing, and 0.315 um channels put the PCells' contacts off the 5 nm grid, so the bits were drawn at least 0.3 um wide on lengths of whole hundredths of a micron. That attempt was not taken. The same devices on the second inverter's output gp moved the transition only 20.7 mV at tt, with 23.9 mV at ss and 18.9 mV at ff, and lowered the amplifier's gain at tt to 7.0. These runs were `signoff sim` runs of `trim_span`, `ta` and `staircase` on working trees that were not committed.
+
+A third attempt kept the trim on line P's output and sized it for fast silicon, where each bit is lightest: 0.32 um channels for bits 1 to 3, 0.36 um for bit 4 and 0.21 um for bit 0, with the layout's end dummies following bit 4. In `signoff sim` runs of `trim_span` on the extracted core the span is 46.8 mV at ff and 55.3 mV at tt, with bits of 1.52, 3.04, 5.98, 11.77 and 24.07 mV at ff and 1.74, 3.48, 6.91, 13.72 and 28.91 mV at tt. The typical step is therefore 16 % above the specified 1.5 mV, which the tester's half step of 0.75 mV still centres within a millivolt. The procedure found the same codes as before at tt and ff_cold, and `staircase`, `ta`, `step`, `overrange` and `capture` gave at tt, ff_cold and ss_hot what they gave before. This attempt ships.
