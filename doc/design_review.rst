@@ -74,8 +74,8 @@ that made them; figures of the sign-off run are in ``README.md`` and ``doc/datas
      - high
      - The trim load hangs on line P's output buffer, line N carries the copy at code 16.
      - ``trim`` (``step_mv``)
-     - Bits of 1.60, 3.20, 6.30, 12.44 and 25.73 mV at tt on the extracted core (``trim_span``,
-       sign-off of 7566c9b); see R31.
+     - Bits of 1.74, 3.48, 6.91, 13.72 and 28.91 mV at tt and 1.52 to 24.07 mV at ff on the
+       extracted core (``trim_span``, sign-off of 1745b0b); see R31.
    * - R8
      - A search repeated at every corner hides the drift of a part trimmed once at 27 C.
      - medium
@@ -298,9 +298,9 @@ that made them; figures of the sign-off run are in ``README.md`` and ``doc/datas
    * - R31
      - Trim bits sized on the schematic moved the transition only 34.1 mV on the extracted core.
      - high
-     - Longer trim channels, set on the extracted core.
+     - Longer trim channels, sized on the extracted core for fast silicon, where bits weigh least.
      - ``trim_span``
-     - Met at tt (49.7 mV) and ss (55.9 mV), open at ff (42.3 mV).
+     - Met: 55.3, 61.8 and 46.8 mV at tt, ss and ff (sign-off of 1745b0b).
    * - R32
      - Documents gave offset after trim as met at tt and ff_cold from schematic runs, and a
        reset at every corner.

@@ -27,19 +27,19 @@ The datasheet, with the pins, timing, power-up, the tester procedure and the cha
 
 V_R does not follow the supply (0.23 to 0.45 % from 1.08 to 1.32 V) and falls by about 0.55 mV/K, which holds I0 Rs_eff of the lines flat while a third of Rs_eff is the input pair's 2 / g_m. `lsb_trim[3:0]` adds or removes fingers of the I_R output mirror, 1.5 % a code from -12 % at code 0 to +10.5 % at code 15, and a higher code gives a larger LSB. A code change settles to 0.2 % within 12 ns.
 
-The offset trim loads line P's output with five NMOS channels whose gates take `trim[4:0]`, and line N carries a fixed copy at code 16. A channel switches charge as W (L - 0.09 um), so the bits are weighted by channel length as well as width. The `trim_span` bench converts a map of levels at code 16 and zero input at nine other codes, at 27 C and 1.2 V on the corner's process, and takes each code's move of the 7/8 transition as the input that gives the same amplifier output (`stop` minus `start`) at code 16. The lines' crossings at vdd/2 show less, because the load acts on the lower part of the edge, to which the amplifier responds. On the extracted core, in the sign-off of the `.ci/run` of 7566c9b:
+The offset trim loads line P's output with five NMOS channels whose gates take `trim[4:0]`, and line N carries a fixed copy at code 16. A channel switches charge as W (L - 0.09 um), so the bits are weighted by channel length as well as width. The `trim_span` bench converts a map of levels at code 16 and zero input at nine other codes, at 27 C and 1.2 V on the corner's process, and takes each code's move of the 7/8 transition as the input that gives the same amplifier output (`stop` minus `start`) at code 16. The lines' crossings at vdd/2 show less, because the load acts on the lower part of the edge, to which the amplifier responds. A bit's delay goes as its charge over the output inverter's pull-up, whose strength follows the process while K holds within 5 % through the bias, so a bit weighs least on fast silicon, and the channels are sized for 1.5 mV a unit there. On the extracted core, in the `signoff run` of a clean clone of 1745b0b:
 
 | Process | Bits 0 to 4 (mV) | Code 0 to code 31 (mV) | Least margin of a bit over all lower bits (mV) |
 |---|---|---|---|
-| typical | 1.60, 3.20, 6.30, 12.44, 25.73 | 49.7 | 1.29 |
-| slow, wcs passives | 1.65, 3.41, 6.85, 13.80, 29.79 | 55.9 | 1.65 |
-| fast, bcs passives | 1.42, 2.76, 5.42, 10.60, 21.63 | 42.3 | 1.01 |
+| typical | 1.74, 3.48, 6.91, 13.72, 28.91 | 55.3 | 1.43 |
+| slow, wcs passives | 1.82, 3.78, 7.57, 15.20, 32.91 | 61.8 | 1.82 |
+| fast, bcs passives | 1.52, 3.04, 5.98, 11.77, 24.07 | 46.8 | 1.13 |
 
-On fast silicon the trim misses the 46 mV that ±23 mV needs (`trim_span_fast` in `signoff/pending`). The trim's delay comes from the output inverter's pull-up, whose strength follows the process, while K holds within 5 % through the bias.
+Every process spans the 46 mV that ±23 mV needs. The typical step is 16 % above the specified 1.5 mV, which the tester's half step of 0.75 mV still centres within a millivolt.
 
 The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 
-1. Offset search in the logic. With `vcal_p` 0.75 mV above `vcal_n`, half the specified trim step of 1.5 mV (bit 0 weighs 1.60 mV at typical on the drawn core, table above), `trim_start` starts a successive-approximation search from code 16. The search keeps the highest code whose 7/8 transition lies below the inputs, so the half step centres the residue on zero. The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
+1. Offset search in the logic. With `vcal_p` 0.75 mV above `vcal_n`, half the specified trim step of 1.5 mV (bit 0 weighs 1.52 mV on fast and 1.74 mV on typical silicon, table above), `trim_start` starts a successive-approximation search from code 16. The search keeps the highest code whose 7/8 transition lies below the inputs, so the half step centres the residue on zero. The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
 2. LSB search by the tester, bit 3 first. For each bit the tester converts at +52.5 mV and at -52.5 mV, the outer transitions of an ideal converter, and clears the bit when the mean span of the two codes is below 14.
 3. Offset search again, at the final LSB code. The LSB code moves a nulled offset by about one trim step, so the tester loads the codes on either side of the first result through `trim_load`, converts each once at the same inputs, and keeps the same rule. Where an end of the three still wins, it moves the three codes on and repeats.
 
@@ -112,7 +112,7 @@ The drawn core has no estimated wire load in its schematic, since LVS refuses id
 
 ## Results
 
-The converter rows below were simulated in ngspice with the kit's models on the drawn core's extraction (capacitance only, `signoff/necstep.toml` with `core` as its listed leaf) and the other analog blocks' schematics, with estimated wire loads and junction areas, or on the real-number model where a line says so. Unless a line says otherwise, the figures come from the `signoff run` of both configurations in one `.ci/run` in a clean clone of commit 7566c9b, on this machine with eight cores.
+The converter rows below were simulated in ngspice with the kit's models on the drawn core's extraction (capacitance only, `signoff/necstep.toml` with `core` as its listed leaf) and the other analog blocks' schematics, with estimated wire loads and junction areas, or on the real-number model where a line says so. Unless a line says otherwise, the figures come from the `signoff run` of both configurations in a clean clone of commit 1745b0b, on this machine with eight cores.
 
 The converter in this release is the first cut's chain with the rebuilt bias: the delay pair's tails and floors take I_R, the TDC and the timeout run on I_M, and the latches on I_G. The TDC's flip-flops are strongarm sense amplifiers with a small inverter on each output and no latch behind them, so the logic registers their thermometer on the falling edge of `clk`, together with the over-range flags, before the reset phase clears them. Every conversion bench first runs the tester procedure at 27 C and 1.2 V on the corner's process, then converts at the corner with the two codes found.
 
@@ -120,16 +120,16 @@ The converter in this release is the first cut's chain with the rebuilt bias: th
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
-| K at LSB code 8 (ps/mV), `ta` | 0.805 | 0.906 |
-| amplifier chord gain within ±25 ps, least / greatest, `ta` | 8.40 / 8.53 | 7.60 / 7.65 |
-| amplifier alone, chord gains / largest deviation from 8, `ta_core` | 8.40 to 8.64 / 8.0 % | 7.62 to 7.65 / 4.7 % |
+| K at LSB code 8 (ps/mV), `ta` | 0.804 | 0.907 |
+| amplifier chord gain within ±25 ps, least / greatest, `ta` | 8.44 / 8.60 | 7.60 / 7.65 |
+| amplifier alone, chord gains / largest deviation from 8, `ta_core` | 8.47 to 8.60 / 7.5 % | 7.57 to 7.67 / 5.4 % |
 | codes found by the procedure, offset / LSB, `staircase` | 16 / 10 | 16 / 10 |
 | staircase codes wrong, missing, largest error (LSB), `staircase` | 0, 0, 0 | 0, 0, 0 |
-| LSB by end-point fit, trimmed (mV), `staircase` | 7.55 | 7.39 |
-| first / last transition (mV), `staircase` | -53.63 / +52.13 | -51.38 / +52.13 |
-| offset, mid-point of the first and last transitions (mV), `staircase` | -0.75 | +0.38 |
+| LSB by end-point fit, trimmed (mV), `staircase` | 7.34 | 7.34 |
+| first / last transition (mV), `staircase` | -52.13 / +50.63 | -51.38 / +51.38 |
+| offset, mid-point of the first and last transitions (mV), `staircase` | -0.75 | 0.00 |
 
-The schematic column comes from `signoff sim --schematic -D core_schematic=cells/core_wired.spice` of `ta`, `ta_core` and `staircase` at tt on commit 7566c9b. The extracted column is the sign-off of 7566c9b. The extraction puts 21 to 23 fF of wiring on the lines' outputs against the 5 fF estimated, which raises K by 13 %, and loads the t_off nodes, which lowers the amplifier's gain by 10 %. Their product, and so the LSB at a given trim, moves by only 2 %, and the procedure takes the same codes on both.
+The schematic column comes from `signoff sim --schematic -D core_schematic=cells/core_wired.spice` of `ta`, `ta_core` and `staircase` at tt on commit 1745b0b. The extracted column is the sign-off of 1745b0b. The extraction puts 21 to 23 fF of wiring on the lines' outputs against the 5 fF estimated, which raises K by 13 %, and loads the t_off nodes, which lowers the amplifier's gain by 10 %. Their product, and so the LSB at a given trim, moves by only 2 %, and the procedure takes the same codes on both.
 
 ### Every corner, extracted core
 
@@ -137,26 +137,26 @@ The schematic column comes from `signoff sim --schematic -D core_schematic=cells
 |---|---|---|---|---|---|---|
 | V_R (mV), bias alone | 329.7 | 330.7 | 408.0 | 232.9 | 318.4 | `tracking_bias` (1) |
 | I_R at LSB codes 0 / 8 / 15 (uA a unit), bias alone | 8.98 / 10.21 / 11.28 | 8.11 / 9.20 / 10.15 | 9.88 / 11.27 / 12.48 | 7.34 / 8.32 / 9.16 | 9.64 / 11.00 / 12.18 | `tracking_bias` (1) |
-| codes found, offset / LSB | 16 / 10 | 15 / 10 | 15 / 10 | 16 / 12 | 16 / 12 | `staircase` |
-| staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 6, 3 | 14, 9, 5 | 8, 2, 1 | 0, 0, 0 | `staircase` |
+| codes found, offset / LSB | 16 / 10 | 16 / 8 | 16 / 8 | 16 / 12 | 16 / 12 | `staircase` |
+| staircase: codes wrong, missing, largest error (LSB) | 0, 0, 0 | 14, 6, 3 | 15, 8, 4 | 9, 2, 1 | 0, 0, 0 | `staircase` |
 | staircase: steps where the code falls | 0 | 0 | 0 | 0 | 0 | `staircase` |
-| LSB by end-point fit, trimmed (mV) | 7.39 | (2) | (2) | 6.27 | 7.13 | `staircase` |
-| K at LSB code 8 (ps/mV) | 0.906 | 0.703 | 0.858 | 0.894 | 0.941 | `ta` |
-| amplifier chord gain within ±25 ps, least / greatest | 7.60 / 7.65 | 8.63 / 8.67 | 2.46 / 3.55 | 7.12 / 7.25 | 6.09 / 6.16 | `ta` |
-| amplifier alone: largest deviation of the chord gains from 8 (%) | 4.7 | 8.6 | 69.1 | 10.8 | 23.7 | `ta_core` |
+| LSB by end-point fit, trimmed (mV) | 7.34 | (2) | (2) | 6.27 | 7.07 | `staircase` |
+| K at LSB code 8 (ps/mV) | 0.907 | 0.704 | 0.859 | 0.896 | 0.942 | `ta` |
+| amplifier chord gain within ±25 ps, least / greatest | 7.60 / 7.65 | 8.63 / 8.74 | 2.43 / 3.29 | 7.13 / 7.25 | 6.11 / 6.18 | `ta` |
+| amplifier alone: largest deviation of the chord gains from 8 (%) | 5.4 | 9.0 | 69.3 | 11.4 | 24.2 | `ta_core` |
 | start-up after 1 us and 100 us ramps (us) | 0.06 | 0.47 | 0.43 | 0.16 | 0.03 | `startup` |
 | least phase margin of the bias loops (degrees) | 68.5 | 78.0 | 71.9 | 66.7 | 54.1 | `stability` |
-| offset trim, code 0 to code 31 at 27 C and 1.2 V (mV) | 49.7 | 55.9 | (6) | 42.3 | (6) | `trim_span` |
+| offset trim, code 0 to code 31 at 27 C and 1.2 V (mV) | 55.3 | 61.8 | (6) | 46.8 | (6) | `trim_span` |
 | over-range steps to ±0.5 V and back: wrong codes | 0 | 1 | 4 | 0 | 2 | `overrange` |
 | full-scale steps out of over-range: wrong codes | 0 | 0 | 3 | 0 | 2 | `step` |
 | input-referred noise, estimate from .noise (mV rms) | 1.79 | 2.52 | 2.11 | 1.60 | 1.41 | `noise` |
-| capture setup margin, last flop decision to the falling edge (ns) | 0.99 | -0.21 | -0.09 | 1.80 | 1.87 | `capture` |
+| capture setup margin, last flop decision to the falling edge (ns) | 0.99 | -0.21 | -0.19 | 1.80 | 1.87 | `capture` |
 | capture hold margin, falling edge to the first output cleared (ns) | 0.54 | 0.85 | 1.33 | 0.38 | 0.35 | `capture` |
-| model: INL / DNL after the procedure, end-point fit (LSB) | 0.08 / 0.04 | 0.05 / 0.03 | (3) | 0.06 / 0.03 | 0.13 / 0.06 | `linearity` (model) |
-| model: codes found by the procedure at the corner, offset / LSB | 15 / 13 | 15 / 0 | (3) | 17 / 15 | 16 / 15 | `linearity` (model) |
-| model: LSB after the procedure (mV) | 7.96 | 9.40 | (3) | 6.69 | 7.62 | `linearity` (model) |
-| model parts in noise, single search: offset code more than one from the optimum, of 100 | 4 | 10 | (3) | 5 | 3 | `linearity` (model) |
-| model parts in noise, median of nine: the same, of 100 | 0 | 0 | (3) | 1 | 0 | `linearity` (model) |
+| model: INL / DNL after the procedure, end-point fit (LSB) | 0.07 / 0.03 | 0.07 / 0.03 | (3) | 0.07 / 0.04 | 0.12 / 0.07 | `linearity` (model) |
+| model: codes found by the procedure at the corner, offset / LSB | 16 / 10 | 15 / 0 | (3) | 17 / 15 | 16 / 15 | `linearity` (model) |
+| model: LSB after the procedure (mV) | 7.41 | 9.39 | (3) | 6.66 | 7.60 | `linearity` (model) |
+| model parts in noise, single search: offset code more than one from the optimum, of 100 | 0 | 7 | (3) | 3 | 3 | `linearity` (model) |
+| model parts in noise, median of nine: the same, of 100 | 0 | 0 | (3) | 0 | 0 | `linearity` (model) |
 | model against transistors at codes 16 and 8, worst transition (LSB) | 0.10 | 0.30 | 0.8 | 0.10 | 0.10 | `model` (4) |
 | trim samples with an offset after trim, of 8, schematic | 8 | 5 | 1 | 8 | 8 | `trim` (5) |
 | offset after trim (mV), schematic | -1.25 to +0.75 | -7.25 to +11.75 | +13.25 | -3.75 to +6.25 | -2.75 to +0.25 | `trim` (5) |
@@ -164,16 +164,16 @@ The schematic column comes from `signoff sim --schematic -D core_schematic=cells
 | offset before trim, code 16 (mV), schematic | -24.6 to +15.4 | -9.8 (1 sample) | +39.5 (1 sample) | -20.4 to +8.9 | -17.0 to +6.2 | `trim` (5) |
 | search error against the optimum at the corner (codes), schematic | 0 to 1 | 0 (1 sample) | 6 (1 sample) | 0 to 5 | 0 to 3 | `trim` (5) |
 
-(1) From `signoff sim signoff/necstep.toml tracking_bias` at each corner on commit 7566c9b; the sign-off runs only benches that a row reads.
+(1) From `signoff sim signoff/necstep.toml tracking_bias` at each corner on commit 7566c9b, whose bias has not changed since; the sign-off runs only benches that a row reads.
 (2) Not measured: at ss_hot and ss_cold the outer transitions lay outside the staircase's windows (±12 mV around ±52.5 mV), so the LSB there is more than 20 % from 7.5 mV.
-(3) No model: the fit of the block runs stopped, because one flop offset common to the fifteen flip-flops misplaced 47 of 300 decisions. On the schematic the model's INL was 1.11 LSB at ss_cold (sign-off of b448f1c).
+(3) No model: the fit of the block runs stopped, because one flop offset common to the fifteen flip-flops misplaced 51 of 300 decisions. On the schematic the model's INL was 1.11 LSB at ss_cold (sign-off of b448f1c).
 (4) From `signoff sim` runs of `benches/model.py` on the schematic, outside CI: ss_hot and ff_cold on commit 85c4fce and tt, ss_cold and ff_hot on the working tree just before it. `make agreement` runs it now. With ±6 mV windows in three steps the figure resolves about 0.2 LSB; at ss_cold 12 of the 15 transistor transitions lay outside the bracketed part of the windows, which the bench counts as 0.8 LSB. It was not run on the extracted core.
 (5) From the sign-off of commit 5619bcf, on the schematic before the core was drawn, the last that ran the trim bench; the bench has not changed since, except that every run now simulates its own procedure, and `make trim` runs it now. They stand for no corner of the extracted core. There the offset after trim fails at tt: fixed-seed mismatch samples carry offsets before trim beyond the trim's reach, and the search ends at code 0 or 31.
 (6) Not run: the bench runs at 27 C and 1.2 V on the corner's process and passives, so a cold corner would repeat its hot one.
 
-At tt every staircase code is exact with an LSB of 7.39 mV on the extracted core, as on the schematic, and at ff_cold the trimmed converter is exact too. At the ss corners the LSB grows beyond the trim's reach away from 27 C, and at ss_cold the first cut's amplifier gain falls below 3.2 (see `doc/failures.md`). At ss_cold the amplifier's latches keep their last decision through the reset phase, so the converter can read 15 on every conversion, depending on the state in which they start, and the gain there depends on the conversion before. Typical silicon also misses codes at the ends of the supply and temperature ranges. Over ±25 ps the amplifier's greatest chord gain is 8.67 at ss_hot, inside the 9.6 of ta_gain_max. The converter draws 0.536 mW at tt and 100 MS/s with the logic at transistor level (0.411 mW macro, 0.125 mW logic).
+At tt every staircase code is exact with an LSB of 7.34 mV on the extracted core, as on the schematic, and at ff_cold the trimmed converter is exact too. At the ss corners the LSB grows beyond the trim's reach away from 27 C, and at ss_cold the chord gains of the first cut's amplifier fall to 2.4 to 3.3 (see `doc/failures.md`). At ss_cold the amplifier's latches keep their last decision through the reset phase, so the converter can read 15 on every conversion, depending on the state in which they start, and the gain there depends on the conversion before. Typical silicon also misses codes at the ends of the supply and temperature ranges. Over ±25 ps the amplifier's greatest chord gain is 8.74 at ss_hot, inside the 9.6 of ta_gain_max. The converter draws 0.544 mW at tt and 100 MS/s with the logic at transistor level (0.410 mW macro, 0.133 mW logic).
 
-The over-range and step benches read 2 wrong codes each at ff_cold on the extracted core, where the schematic read none before the core was drawn, and both rows were already open at the slow corners. The last flop decision comes 0.21 ns after the falling edge at ss_hot and 0.09 ns after it at ss_cold, and `flow/necstep_logic.sdc` still carries the -0.90 ns that the capture bench read at ss_hot in the sign-off of 2f38d68, before the offset trim was resized. These are kept in `doc/failures.md`.
+The over-range and step benches read 2 wrong codes each at ff_cold on the extracted core, where the schematic read none before the core was drawn, and both rows were already open at the slow corners. The last flop decision comes 0.21 ns after the falling edge at ss_hot and 0.19 ns after it at ss_cold, and `flow/necstep_logic.sdc` still carries the -0.90 ns that the capture bench read at ss_hot in the sign-off of 2f38d68, before the offset trim was resized. These are kept in `doc/failures.md`.
 
 The logic bench passed all 10 of its cases with no output bit unknown after reset. The flow routed the logic with no violation, and with the capture margins of the sign-off of 2f38d68 in its constraints it times at -0.884 ns of slack at the slow library and -0.890 ns at the fast one, on the path from the thermometer pins into their flip-flops. Both slack rows stay in `signoff/pending`. The four planted faults were caught: a wrong neighbour in the bubble vote (`logic`), the bias pins of the last TDC stage swapped on both lines (the model's INL at tt), one latch device of the drawn core given three fingers (LVS) and the t_off current source at half its width (`ta_core` at tt).
 
@@ -183,24 +183,24 @@ The trim bench gives figures on its mismatch samples wherever the offset stays i
 
 A conversion of the whole macro costs 8 to 14 CPU seconds in the sign-off of 7566c9b, with eight runs on eight cores, and the extracted core costs about the same as its schematic (529 CPU s for the staircase at tt in the sign-off against 515 s on the schematic in a `signoff sim` run on the same tree). The sign-off of 2f38d68 took 1.7 to 2.9 times as long for the same benches, on a machine of the same kind. The runs use trapezoidal integration, reltol 1e-4, a 50 ps step limit, KLU and trtol at 1, which ngspice forces where the `d_cosim` logic is present and the benches without it set themselves. Each looser setting that was tried (reltol 2e-4 and 5e-4, xtrtol 2, step limits of 100, 200 and 500 ps) either moved the procedure's codes or saved under 5 %, and a conversion's time goes with its device count, about a third in the fifteen strongarms (`doc/failures.md`).
 
-Three benches run outside the sign-off, from `benches/sweeps.toml`: the trim bench (40 runs of about 19 CPU minutes, `make trim`), the model's agreement (about 30 CPU minutes a corner, `make agreement`) and the wide mode's `stretch` (about 26 CPU minutes, `make stretch`). The trim and agreement rows stay in `signoff/pending`, and the stretch rows, which gate nothing, are noted as not measured. The stretch bench left because the sign-off starts its runs in the order of the rows, and the stretch rows come last: in the `.ci/run` of 186828b it started 28 minutes in, ran alone for its last 15 minutes, and the spec check took 51 minutes. `transfer` stays a make target too, and `make nominal-params` runs the block runs at tt from the same file. The runs of the `.ci/run` of commit 7566c9b took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own time for the decks:
+Three benches run outside the sign-off, from `benches/sweeps.toml`: the trim bench (40 runs of about 19 CPU minutes, `make trim`), the model's agreement (about 30 CPU minutes a corner, `make agreement`) and the wide mode's `stretch` (about 26 CPU minutes, `make stretch`). The trim and agreement rows stay in `signoff/pending`, and the stretch rows, which gate nothing, are noted as not measured. The stretch bench left because the sign-off starts its runs in the order of the rows, and the stretch rows come last: in the `.ci/run` of 186828b it started 28 minutes in, ran alone for its last 15 minutes, and the spec check took 51 minutes. `transfer` stays a make target too, and `make nominal-params` runs the block runs at tt from the same file. The runs of the `signoff run` in a clean clone of commit 1745b0b took, from `cpu_s` of the command benches (CPU time of their ngspice runs) and from ngspice's own time for the decks:
 
 | Bench | Runs | Conversions a run | Each (s) | Total (s) |
 |---|---|---|---|---|
-| `staircase` | 5 | procedure 31 and 2 warm-ups, then 2 warm-ups, 2 at the first level, 16 levels and two bisections of 5 steps | 494 to 574 | 2,664 |
-| `linearity` | 5 | block runs 21 without the logic, then the model in Icarus | 166 to 194 (4 runs; the one whose fit stopped not counted) | 736 |
-| `ta` | 5 | 14 without the logic | 159 to 228 | 947 |
-| `trim_span` | 3 | 20 without the logic, trim pins through kit buffers | 157 to 164 | 482 |
-| `overrange` | 5 | 10 | 74 to 88 | 402 |
-| `step` | 5 | 9 | 62 to 84 | 366 |
-| `power` | 1 | 13, logic at transistor level | 345 | 345 |
-| `capture` | 5 | 9 without the logic | 33 to 48 (wall) | 212 |
-| `flow` | 1 | OpenROAD flow and OpenSTA | 70 | 70 |
+| `staircase` | 5 | procedure 31 and 2 warm-ups, then 2 warm-ups, 2 at the first level, 16 levels and two bisections of 5 steps | 549 to 648 | 2,954 |
+| `linearity` | 5 | block runs 21 without the logic, then the model in Icarus | 205 to 241 (4 runs; the one whose fit stopped not counted) | 896 |
+| `ta` | 5 | 14 without the logic | 104 to 135 | 596 |
+| `trim_span` | 3 | 20 without the logic, trim pins through kit buffers | 201 to 203 | 605 |
+| `overrange` | 5 | 10 | 81 to 111 | 487 |
+| `step` | 5 | 9 | 85 to 101 | 470 |
+| `power` | 1 | 13, logic at transistor level | 328 | 328 |
+| `capture` | 5 | 9 without the logic | 49 to 57 (wall) | 265 |
+| `flow` | 1 | OpenROAD flow and OpenSTA | 78 | 78 |
 | `startup`, `stability`, `noise`, `logic` | 16 | | under 10 (wall) | about 60 |
-| `ta_core` (`necstep_core.toml`) | 5 | 18 without the logic, core, bias, clock generator and TDC | 181 to 253 | 1,022 |
-| sum | 56 | | | about 7,300 |
+| `ta_core` (`necstep_core.toml`) | 5 | 18 without the logic, core, bias, clock generator and TDC | 151 to 173 | 800 |
+| sum | 56 | | | about 7,500 |
 
-The converter's faults (the logic bench, and `linearity` at tt under the circuit fault) and the core's (LVS, and `ta_core` at tt under the circuit fault) took 178 and 161 seconds of wall time, and the core's DRC 218 seconds. The whole sum lies under the 12,000 CPU seconds that a 2-core machine allows within CI's limit. The spec check of `signoff/necstep.toml` took 17 minutes and the whole `.ci/run` 21 minutes. The longest runs are the five staircases, 8 to 10 minutes each.
+The converter's faults (the logic bench, and `linearity` at tt under the circuit fault) and the core's (LVS, and `ta_core` at tt under the circuit fault) took 201 and 143 seconds of wall time, and the core's DRC 6 seconds. The whole sum lies under the 12,000 CPU seconds that a 2-core machine allows within CI's limit. The spec check of `signoff/necstep.toml` took 16 minutes. The longest runs are the five staircases, 9 to 11 minutes each.
 
 ## Crossed corners
 
