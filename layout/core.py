@@ -291,7 +291,10 @@ tails += [("resistor", "xlines.xrs", True)] + CENTER + REFLECT
 steering = TAP + lines("xflp xdup^ xswp^ xfpn xgpn^ xopn") + [("space", 1.9)] + CENTER + lines("xgon") + CENTER
 steering += REFLECT
 stage = TAP + lines("@xswp xrp @xfpn xfpp^ @xgpn xgpp @xopn xopp^ xrsp xgop") + CENTER + REFLECT
-trim = TAP + [("dummy", 2.4, 0.36)] + lines("xtr4 xtr3 xtr2 xtr1 xtr0") + CENTER + lines("xrsn") + CENTER + REFLECT
+# the end dummy is one finger of bit 4, so it follows that bit's size
+bit4 = devices["xlines.xtr4"][2]
+trim = TAP + [("dummy", bit4["w"] / FINGERS["xlines.xtr4"], bit4["l"])] + lines("xtr4 xtr3 xtr2 xtr1 xtr0")
+trim += CENTER + lines("xrsn") + CENTER + REFLECT
 
 # time amplifier rows, latch 1 on the left with the path of b that feeds it, mirrored on the right
 latch = TAP_UP + amp("xl1.xl2n^ xl1.xl1n xl1.xlk^ xl1.xw2n^ xl1.xw1n xl1.xwk^ xl1.xn2^ xl1.xtl^ xl1.xn1^ "
