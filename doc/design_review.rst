@@ -309,6 +309,13 @@ that made them; figures of the sign-off run are in ``README.md`` and ``doc/datas
        codes narrowed.
      - documents
      - Done.
+   * - R33
+     - Documents said the half step centres every trimmed part within a millivolt.
+     - medium
+     - Between codes 15 and 16 bit 4 outweighs bits 0 to 3 by over two steps, leaving
+       such parts more than 3 mV below zero; stated.
+     - documents
+     - Done.
    * - S1
      - An LSB that follows the supply by ±10 % leaves codes 0 and 15 out at 1.32 V and skips
        a code at 1.08 V, because 16 levels at code centres allow only about ±7 %.

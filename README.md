@@ -35,11 +35,11 @@ The offset trim loads line P's output with five NMOS channels whose gates take `
 | slow, wcs passives | 1.82, 3.78, 7.57, 15.20, 32.91 | 61.8 | 1.82 |
 | fast, bcs passives | 1.52, 3.04, 5.98, 11.77, 24.07 | 46.8 | 1.13 |
 
-Every process spans the 46 mV that ±23 mV needs. The typical step is 16 % above the specified 1.5 mV, which the tester's half step of 0.75 mV still centres within a millivolt.
+Every process spans the 46 mV that ±23 mV needs. The typical step is 16 % above the specified 1.5 mV, which the tester's half step of 0.75 mV still centres within a millivolt, except between codes 15 and 16, where bit 4 outweighs bits 0 to 3 together by more than two steps, so a part whose offset at code 16 lies a little above the half step is left at code 15, more than 3 mV below zero.
 
 The tester procedure runs at 27 C and 1.2 V with `cal` high, in three steps:
 
-1. Offset search in the logic. With `vcal_p` 0.75 mV above `vcal_n`, half the specified trim step of 1.5 mV (bit 0 weighs 1.52 mV on fast and 1.74 mV on typical silicon, table above), `trim_start` starts a successive-approximation search from code 16. The search keeps the highest code whose 7/8 transition lies below the inputs, so the half step centres the residue on zero. The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
+1. Offset search in the logic. With `vcal_p` 0.75 mV above `vcal_n`, half the specified trim step of 1.5 mV (bit 0 weighs 1.52 mV on fast and 1.74 mV on typical silicon, table above), `trim_start` starts a successive-approximation search from code 16. The search keeps the highest code whose 7/8 transition lies below the inputs, so the half step centres the residue on zero, except between codes 15 and 16 (see the sentence below the trim table). The trim code moves on the falling edge of `clk`, so each bit takes two cycles: one conversion, and one to register its code.
 2. LSB search by the tester, bit 3 first. For each bit the tester converts at +52.5 mV and at -52.5 mV, the outer transitions of an ideal converter, and clears the bit when the mean span of the two codes is below 14.
 3. Offset search again, at the final LSB code. The LSB code moves a nulled offset by about one trim step, so the tester loads the codes on either side of the first result through `trim_load`, converts each once at the same inputs, and keeps the same rule. Where an end of the three still wins, it moves the three codes on and repeats.
 

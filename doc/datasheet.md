@@ -212,7 +212,7 @@ The rows below are not met in this release, and each stands in `signoff/pending`
 | LSB | 6.375 to 8.625 mV | No value recorded by the sign-off. The staircase's own logs give 7.34 mV at tt, 6.27 mV at ff_hot and 7.07 mV at ff_cold. At ss_hot and ss_cold an outer transition lay outside the ±12 mV window of its bisection, so the LSB there is more than 20 % from 7.5 mV. | sign-off of 1745b0b, `staircase` logs |
 | Least time-amplifier gain | at least 6.4 | 2.43 at ss_cold and 6.11 at ff_cold. At ss_cold the latches keep their last decision through the reset phase, so the gain there depends on the conversion before. | sign-off of 1745b0b |
 | Time amplifier of the drawn core alone | within 20 % of 8 | 69.3 % at ss_cold and 24.2 % at ff_cold (5.4 % at tt, 9.0 % at ss_hot, 11.4 % at ff_hot) | sign-off of 1745b0b, `signoff/necstep_core.toml` |
-| Offset after trim | -3 to 3 mV | Fails at tt on the extracted core: fixed-seed mismatch samples there carry offsets before trim beyond the trim's reach, and the search ends at code 0 or 31. On the schematic, before the core was drawn: -1.25 to +0.75 mV at tt and -2.75 to +0.25 mV at ff_cold (8 of 8 samples each), -3.75 to +6.25 mV at ff_hot (6 of 8 within the limit), -7.25 to +11.75 mV on the 5 samples measured at ss_hot (1 within), +13.25 mV on the one sample measured at ss_cold | extracted core: fails at tt, in words; schematic: sign-off of 5619bcf, the last that ran the trim bench |
+| Offset after trim | -3 to 3 mV | Fails at tt on the extracted core: fixed-seed mismatch samples there carry offsets before trim beyond the trim's reach, and the search ends at code 0 or 31. Within the trim's reach, a part at tt whose offset at code 16 lies a little above the 0.75 mV half step is left at code 15, more than 3 mV below zero, because bit 4 outweighs bits 0 to 3 together by more than two steps. On the schematic, before the core was drawn: -1.25 to +0.75 mV at tt and -2.75 to +0.25 mV at ff_cold (8 of 8 samples each), -3.75 to +6.25 mV at ff_hot (6 of 8 within the limit), -7.25 to +11.75 mV on the 5 samples measured at ss_hot (1 within), +13.25 mV on the one sample measured at ss_cold | extracted core: fails at tt, in words; schematic: sign-off of 5619bcf, the last that ran the trim bench |
 | Trim search | at most 1 code from the optimum | On the extracted core at tt the search runs to code 0 or 31 on samples whose offset lies beyond the trim's reach. On the schematic, before the core was drawn: 0 to 1 at tt, 0 to 5 at ff_hot, 0 to 3 at ff_cold, 0 on the one sample measured at ss_hot and 6 on the one at ss_cold | schematic: sign-off of 5619bcf |
 | Model agreement | at most 0.5 LSB | 0.10 LSB at tt, ff_hot and ff_cold, 0.30 LSB at ss_hot. At ss_cold 12 of the 15 transistor transitions lay outside the ±6 mV windows around the model's, which the testbench counts as 0.8 LSB. | `benches/model.py` outside CI, schematic (ss_hot and ff_cold on commit 85c4fce, the other corners on the working tree just before it) |
 | Static INL, model | at most 0.75 LSB | 0.07 LSB at tt, ss_hot and ff_hot and 0.12 LSB at ff_cold. At ss_cold no model was made, because one flop offset common to the fifteen flip-flops misplaced 51 of 300 decisions of the block runs. | sign-off of 1745b0b, model on block runs of the extracted core |
@@ -262,7 +262,7 @@ The offset trim code changes only on falling edges of `clk`, so it is settled fo
 The procedure runs once per part, at 27 C and 1.2 V, with `cal` high and the tester's DC levels on `vcal_p` and `vcal_n`. It sets the offset code `t4` to `t0` in the logic and the LSB code `l3` to `l0` from the tester. Levels are differential, and the tester changes them on falling edges of `clk`.
 
 1. Start with `lsb_trim` at 8, and convert twice at 0 mV.
-2. Offset search. Hold `vcal_p` 0.75 mV above `vcal_n`, half the specified trim step of 1.5 mV (bit 0 of the drawn core weighs 1.52 mV on fast and 1.74 mV on typical silicon, see the opening), and assert `trim_start`. The logic starts from code 16 and decides bits 4 to 0 in turn. It keeps a bit when the code registered for its trial is 8 or more, which keeps the highest code whose 7/8 transition lies below the input, so the half step centres the residue on zero. Repeat the search nine times and load the median code through `trim_load`.
+2. Offset search. Hold `vcal_p` 0.75 mV above `vcal_n`, half the specified trim step of 1.5 mV (bit 0 of the drawn core weighs 1.52 mV on fast and 1.74 mV on typical silicon, see the opening), and assert `trim_start`. The logic starts from code 16 and decides bits 4 to 0 in turn. It keeps a bit when the code registered for its trial is 8 or more, which keeps the highest code whose 7/8 transition lies below the input, so the half step centres the residue on zero, except between codes 15 and 16 (see Rows not met). Repeat the search nine times and load the median code through `trim_load`.
 3. LSB search, bit 3 first. Set the bits found so far and the bit under test. Convert +52.5 mV and -52.5 mV, the outer transitions of an ideal converter, eight times each, alternating. Keep the bit when the code at +52.5 mV less the code at -52.5 mV is 14 or more on average, and clear it otherwise, because the LSB then came out too large. Reading both ends cancels the offset to first order.
 4. Offset search again at the final LSB code, as in step 2, with nine searches and the median loaded. The LSB code moves a nulled offset by about one trim step, so the search must be repeated.
 5. Store `trim[4:0]` and the LSB code. Both are loaded at every power-up.
